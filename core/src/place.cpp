@@ -1,0 +1,446 @@
+// Placement: devices of each type are ordered into diffusion runs along Euler trails, then the N and P gates are
+// given columns together so that no column carries gates of two different nets. Every contact, gate and pad of
+// the placement is then laid as a fixed shape, and each net gets its terminals with the grid nodes that reach them.
+#include <algorithm>
+#include <climits>
+
+#include "rules.hpp"
+#include "symbolic.hpp"
+
+namespace bosk {
+
+namespace {
+
+using namespace rules;
+
+constexpr long search_limit = 20000;
+constexpr size_t orderings_kept = 48;
+
+struct Ordering {
+    std::vector<Run> runs;
+};
+
+class Trails {
+public:
+    Trails(const Cell &cell, std::vector<int> segs) : cell_(cell), segs_(std::move(segs)), used_(segs_.size(), false) {}
+
+    std::vector<Ordering> find() {
+        if (segs_.empty()) return {Ordering{}};
+        std::vector<Run> runs;
+        dfs(runs);
+        std::vector<Ordering> out;
+        for (auto &o : found_)
+            if (static_cast<int>(o.runs.size()) == best_) out.push_back(o);
+        return out;
+    }
+
+private:
+    const Cell &cell_;
+    std::vector<int> segs_;
+    std::vector<bool> used_;
+    std::vector<Ordering> found_;
+    std::vector<std::string> signatures_;
+    int best_ = INT_MAX;
+    long steps_ = 0;
+
+    void record(const std::vector<Run> &runs) {
+        std::string sig;
+        for (auto &r : runs) {
+            for (size_t k = 0; k < r.segments.size(); ++k)
+                sig += std::to_string(cell_.segments[r.segments[k]].gate) + ":" + std::to_string(r.nodes[k]) + ",";
+            sig += std::to_string(r.nodes.back()) + "|";
+        }
+        for (auto &s : signatures_)
+            if (s == sig) return;
+        int n = static_cast<int>(runs.size());
+        if (n < best_) {
+            best_ = n;
+            found_.clear();
+            signatures_.clear();
+        }
+        if (found_.size() < orderings_kept) {
+            found_.push_back({runs});
+            signatures_.push_back(sig);
+        }
+    }
+
+    void extend(std::vector<Run> &runs, size_t i, bool flip) {
+        const Segment &s = cell_.segments[segs_[i]];
+        Run &r = runs.back();
+        r.segments.push_back(segs_[i]);
+        r.flipped.push_back(flip);
+        r.nodes.push_back(flip ? s.source : s.drain);
+        used_[i] = true;
+        dfs(runs);
+        used_[i] = false;
+        r.nodes.pop_back();
+        r.flipped.pop_back();
+        r.segments.pop_back();
+    }
+
+    void dfs(std::vector<Run> &runs) {
+        if (++steps_ > search_limit) return;
+        if (static_cast<int>(runs.size()) > best_) return;
+        bool all = std::all_of(used_.begin(), used_.end(), [](bool u) { return u; });
+        if (all) {
+            record(runs);
+            return;
+        }
+        if (!runs.empty()) {
+            int end = runs.back().nodes.back();
+            bool any = false;
+            for (size_t i = 0; i < segs_.size(); ++i) {
+                if (used_[i]) continue;
+                const Segment &s = cell_.segments[segs_[i]];
+                if (s.drain == end) { any = true; extend(runs, i, true); }
+                else if (s.source == end) { any = true; extend(runs, i, false); }
+            }
+            if (any) return;
+        }
+        if (static_cast<int>(runs.size()) + 1 > best_) return;
+        for (size_t i = 0; i < segs_.size(); ++i) {
+            if (used_[i]) continue;
+            const Segment &s = cell_.segments[segs_[i]];
+            for (int flip = 0; flip < 2; ++flip) {
+                Run r;
+                r.nodes.push_back(flip ? s.drain : s.source);
+                runs.push_back(r);
+                extend(runs, i, flip == 0 ? false : true);
+                runs.pop_back();
+            }
+        }
+    }
+};
+
+struct Slot {
+    int run, index, net, gap;
+};
+
+int first_column(int64_t l) {
+    int c = 0;
+    while (column_x(c) - end_contact_offset(l) - Cnt_a / 2 - Cnt_c < Act_b / 2) ++c;
+    return c;
+}
+
+int contacted_pitch(int64_t l_left, int64_t l_right) {
+    int k = 2;
+    while (column_pitch * (k - 1) < end_contact_offset(l_right) || column_pitch < end_contact_offset(l_left)) ++k;
+    return k;
+}
+
+}  // namespace
+
+static bool pure_series(const Cell &cell, int net) {
+    if (net <= 1) return false;
+    for (int p : cell.pins)
+        if (p == net) return false;
+    int count = 0;
+    for (auto &s : cell.segments) {
+        if (s.gate == net) return false;
+        count += (s.drain == net) + (s.source == net);
+    }
+    return count == 2;
+}
+
+static std::vector<Slot> slots_of(const Cell &cell, const Ordering &o) {
+    std::vector<Slot> out;
+    for (size_t r = 0; r < o.runs.size(); ++r) {
+        const Run &run = o.runs[r];
+        for (size_t k = 0; k < run.segments.size(); ++k) {
+            const Segment &s = cell.segments[run.segments[k]];
+            int gap;
+            if (r == 0 && k == 0) {
+                gap = first_column(s.l);
+            } else if (k == 0) {
+                const Run &prev = o.runs[r - 1];
+                gap = break_pitch(cell.segments[prev.segments.back()].l, s.l);
+            } else {
+                int64_t lp = cell.segments[run.segments[k - 1]].l;
+                gap = pure_series(cell, run.nodes[k]) ? series_pitch(std::max(lp, s.l)) : contacted_pitch(lp, s.l);
+            }
+            out.push_back({static_cast<int>(r), static_cast<int>(k), s.gate, gap});
+        }
+    }
+    return out;
+}
+
+struct Assignment {
+    std::vector<int> n_columns, p_columns;
+    int width = INT_MAX;
+    int gate_columns = INT_MAX;
+};
+
+static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &op) {
+    std::vector<Slot> sn = slots_of(cell, on), sp = slots_of(cell, op);
+    Assignment a;
+    a.n_columns.assign(sn.size(), -1);
+    a.p_columns.assign(sp.size(), -1);
+    std::map<int, int> taken_n, taken_p;
+    size_t i = 0, j = 0;
+    auto least = [](const std::vector<Slot> &s, const std::vector<int> &cols, size_t k) {
+        return k == 0 ? s[0].gap : cols[k - 1] + s[k].gap;
+    };
+    auto clash = [](const std::map<int, int> &other, int column, int net) {
+        auto it = other.find(column);
+        return it != other.end() && it->second != net;
+    };
+    while (i < sn.size() || j < sp.size()) {
+        int mn = i < sn.size() ? least(sn, a.n_columns, i) : INT_MAX;
+        int mp = j < sp.size() ? least(sp, a.p_columns, j) : INT_MAX;
+        if (i < sn.size() && j < sp.size() && sn[i].net == sp[j].net) {
+            int c = std::max(mn, mp);
+            a.n_columns[i] = a.p_columns[j] = c;
+            taken_n[c] = sn[i].net;
+            taken_p[c] = sp[j].net;
+            ++i;
+            ++j;
+        } else if (mn <= mp) {
+            int c = mn;
+            while (clash(taken_p, c, sn[i].net)) ++c;
+            a.n_columns[i] = c;
+            taken_n[c] = sn[i].net;
+            ++i;
+        } else {
+            int c = mp;
+            while (clash(taken_n, c, sp[j].net)) ++c;
+            a.p_columns[j] = c;
+            taken_p[c] = sp[j].net;
+            ++j;
+        }
+    }
+
+    // right margin after the last gate of each strip
+    int width = 1;
+    auto fit = [&](const std::vector<Slot> &s, const std::vector<int> &cols, const Ordering &o) {
+        if (s.empty()) return;
+        const Segment &last = cell.segments[o.runs.back().segments.back()];
+        int64_t edge = column_x(cols.back()) + end_contact_offset(last.l) + Cnt_a / 2 + Cnt_c + Act_b / 2;
+        int m = 1;
+        while (column_pitch * m < edge) ++m;
+        width = std::max(width, m);
+    };
+    fit(sn, a.n_columns, on);
+    fit(sp, a.p_columns, op);
+    // the end pads are widened to the column outside the last gate
+    if (!sn.empty()) width = std::max(width, a.n_columns.back() + 2);
+    if (!sp.empty()) width = std::max(width, a.p_columns.back() + 2);
+    a.width = width;
+    std::map<int, int> all(taken_n);
+    all.insert(taken_p.begin(), taken_p.end());
+    a.gate_columns = static_cast<int>(all.size());
+    return a;
+}
+
+void Cell::place() {
+    if (placed) throw Error(BOSK_ERR_STATE, "cell " + name + " is already placed");
+    if (segments.empty()) throw Error(BOSK_ERR_ARGUMENT, "cell " + name + " has no device");
+
+    std::vector<int> by_type[2];
+    for (size_t i = 0; i < segments.size(); ++i) by_type[segments[i].type].push_back(static_cast<int>(i));
+    std::vector<Ordering> options[2];
+    for (int t = 0; t < 2; ++t) {
+        options[t] = Trails(*this, by_type[t]).find();
+        if (options[t].empty()) throw Error(BOSK_ERR_INTERNAL, "cell " + name + ": no diffusion ordering was found within the search limit");
+    }
+
+    Assignment best;
+    size_t best_n = 0, best_p = 0;
+    for (size_t a = 0; a < options[0].size(); ++a)
+        for (size_t b = 0; b < options[1].size(); ++b) {
+            Assignment x = assign(*this, options[0][a], options[1][b]);
+            if (x.width < best.width || (x.width == best.width && x.gate_columns < best.gate_columns)) {
+                best = x;
+                best_n = a;
+                best_p = b;
+            }
+        }
+
+    strips[0].type = BOSK_NMOS;
+    strips[0].runs = options[0][best_n].runs;
+    strips[1].type = BOSK_PMOS;
+    strips[1].runs = options[1][best_p].runs;
+    size_t k = 0;
+    for (auto &r : strips[0].runs)
+        for (size_t g = 0; g < r.segments.size(); ++g) r.columns.push_back(best.n_columns[k++]);
+    k = 0;
+    for (auto &r : strips[1].runs)
+        for (size_t g = 0; g < r.segments.size(); ++g) r.columns.push_back(best.p_columns[k++]);
+    columns = best.width;
+    placed = true;
+    lay_fixed();
+}
+
+// Fixed shapes
+
+namespace {
+
+struct Limits {
+    int64_t contact_low, contact_high;
+};
+
+}  // namespace
+
+void Cell::lay_fixed() {
+    fixed.clear();
+    terminals.clear();
+    const int64_t width = column_pitch * columns;
+    const int64_t top = tmpl.height;
+    const int64_t pad_y = row_y(pin_row());
+
+    n_top = std::min({tmpl.nwell_bottom - NW_d, tmpl.psd_pmos_bottom - pSD_j, pad_y - Cnt_a / 2 - Cnt_e});
+    p_bottom = std::max({tmpl.nwell_bottom + NW_c, tmpl.psd_pmos_bottom + pSD_c, pad_y + Cnt_a / 2 + Cnt_e});
+
+    // rails, ties and implants
+    int64_t half_rail = tmpl.rail_width / 2, half_tie = tmpl.tie_width / 2;
+    fixed.push_back({BOSK_LAYER_METAL1, {0, -half_rail, width, half_rail}, 0, Tag::rail});
+    fixed.push_back({BOSK_LAYER_METAL1, {0, top - half_rail, width, top + half_rail}, 1, Tag::rail});
+    fixed.push_back({BOSK_LAYER_ACTIV, {0, -half_tie, width, half_tie}, 0, Tag::tie});
+    fixed.push_back({BOSK_LAYER_ACTIV, {0, top - half_tie, width, top + half_tie}, 1, Tag::tie});
+    for (int64_t x = tmpl.tie_contact_offset; x + tmpl.tie_contact_size / 2 <= width; x += tmpl.tie_contact_pitch) {
+        fixed.push_back({BOSK_LAYER_CONT, Rect::centred(x, 0, tmpl.tie_contact_size, tmpl.tie_contact_size), 0, Tag::tie});
+        fixed.push_back({BOSK_LAYER_CONT, Rect::centred(x, top, tmpl.tie_contact_size, tmpl.tie_contact_size), 1, Tag::tie});
+    }
+    fixed.push_back({BOSK_LAYER_NWELL, {-tmpl.nwell_overhang, tmpl.nwell_bottom, width + tmpl.nwell_overhang, tmpl.nwell_top}, -1, Tag::none});
+    fixed.push_back({BOSK_LAYER_PSD, {-tmpl.psd_overhang, tmpl.psd_pmos_bottom, width + tmpl.psd_overhang, tmpl.psd_pmos_top}, -1, Tag::none});
+    fixed.push_back({BOSK_LAYER_PSD, {-tmpl.psd_overhang, tmpl.psd_tie_bottom, width + tmpl.psd_overhang, tmpl.psd_tie_top}, -1, Tag::none});
+    fixed.push_back({BOSK_LAYER_BOUNDARY, {0, 0, width, top}, -1, Tag::none});
+
+    // rail terminals, reached from the row beside each rail
+    for (int net = 0; net < 2; ++net) {
+        Terminal t;
+        t.net = net;
+        t.what = "rail";
+        int row = net == 0 ? 1 : rules::rows - 2;
+        for (int c = 0; c < columns; ++c) {
+            Rect sq = Rect::centred(column_x(c), row_y(row), metal1_wire, metal1_wire);
+            Rect stub = net == 0 ? Rect{sq.x0, half_rail, sq.x1, sq.y1} : Rect{sq.x0, sq.y0, sq.x1, top - half_rail};
+            t.access.push_back({node_key(BOSK_NODE_METAL1, c, row), BOSK_NODE_METAL1, stub, BOSK_LAYER_METAL1});
+        }
+        terminals.push_back(t);
+    }
+
+    const int64_t pin_half = pin_height / 2;
+    for (auto &strip : strips) {
+        bool nmos = strip.type == BOSK_NMOS;
+        Limits lim;
+        if (nmos) {
+            lim.contact_low = half_rail + M1_e + M1_c1;
+            lim.contact_high = pad_y - pin_half - M1_b - M1_c1;
+        } else {
+            lim.contact_low = pad_y + pin_half + M1_b + M1_c1;
+            lim.contact_high = top - half_rail - M1_e - M1_c1;
+        }
+        auto span = [&](int64_t w) {
+            return nmos ? std::pair<int64_t, int64_t>{n_top - w, n_top} : std::pair<int64_t, int64_t>{p_bottom, p_bottom + w};
+        };
+
+        for (auto &run : strip.runs) {
+            size_t n = run.segments.size();
+            std::vector<int64_t> node_x(n + 1);
+            std::vector<bool> contacted(n + 1, true);
+            std::vector<int> contact_column(n + 1, -1);
+            for (size_t k = 0; k <= n; ++k) {
+                if (k == 0) {
+                    node_x[k] = column_x(run.columns[0]) - end_contact_offset(segments[run.segments[0]].l);
+                } else if (k == n) {
+                    node_x[k] = column_x(run.columns[n - 1]) + end_contact_offset(segments[run.segments[n - 1]].l);
+                } else if (pure_series(*this, run.nodes[k])) {
+                    contacted[k] = false;
+                    node_x[k] = (column_x(run.columns[k - 1]) + column_x(run.columns[k])) / 2;
+                } else {
+                    contact_column[k] = run.columns[k - 1] + 1;
+                    node_x[k] = column_x(contact_column[k]);
+                }
+            }
+
+            // diffusion and gates
+            for (size_t k = 0; k < n; ++k) {
+                const Segment &s = segments[run.segments[k]];
+                auto [y0, y1] = span(s.w);
+                int64_t x0 = k == 0 ? node_x[0] - Cnt_a / 2 - Cnt_c : node_x[k];
+                int64_t x1 = k + 1 == n ? node_x[n] + Cnt_a / 2 + Cnt_c : node_x[k + 1];
+                fixed.push_back({BOSK_LAYER_ACTIV, {x0, y0, x1, y1}, -1, Tag::activ});
+                int64_t gx = column_x(run.columns[k]);
+                int64_t gate_left = gx - snap_down(s.l / 2);
+                Rect gate{gate_left, y0 - Gat_c, gate_left + s.l, y1 + Gat_c};
+                fixed.push_back({BOSK_LAYER_GATPOLY, gate, s.gate, Tag::gate});
+
+                Terminal t;
+                t.net = s.gate;
+                t.what = "gate of " + s.name;
+                int c = run.columns[k];
+                int below = -1, above = -1;
+                for (int r = 0; r < rules::rows; ++r) {
+                    int64_t y = row_y(r);
+                    if (y + poly_wire / 2 + Gat_d <= y0) below = r;
+                    if (above < 0 && y - poly_wire / 2 - Gat_d >= y1) above = r;
+                }
+                if (below >= 0) {
+                    Rect sq = Rect::centred(gx, row_y(below), poly_wire, poly_wire);
+                    t.access.push_back({node_key(BOSK_NODE_POLY, c, below), BOSK_NODE_POLY, {sq.x0, std::min(sq.y0, gate.y0), sq.x1, std::max(sq.y1, gate.y0)}, BOSK_LAYER_GATPOLY});
+                }
+                if (above >= 0) {
+                    Rect sq = Rect::centred(gx, row_y(above), poly_wire, poly_wire);
+                    t.access.push_back({node_key(BOSK_NODE_POLY, c, above), BOSK_NODE_POLY, {sq.x0, std::min(sq.y0, gate.y1), sq.x1, std::max(sq.y1, gate.y1)}, BOSK_LAYER_GATPOLY});
+                }
+                terminals.push_back(t);
+            }
+
+            // contacts on every contacted node
+            for (size_t k = 0; k <= n; ++k) {
+                if (!contacted[k]) continue;
+                int64_t w = INT64_MAX;
+                if (k > 0) w = std::min(w, segments[run.segments[k - 1]].w);
+                if (k < n) w = std::min(w, segments[run.segments[k]].w);
+                auto [y0, y1] = span(w);
+                int64_t lo = std::max(y0 + Cnt_c, lim.contact_low);
+                int64_t hi = std::min(y1 - Cnt_c, lim.contact_high);
+                int count = hi - lo >= Cnt_a ? static_cast<int>((hi - lo + Cnt_b) / (Cnt_a + Cnt_b)) : 0;
+                if (count < 1)
+                    throw Error(BOSK_ERR_RULE, "cell " + name + ": no room for a contact on net " + net_names[run.nodes[k]]);
+                int64_t total = count * Cnt_a + (count - 1) * Cnt_b;
+                int64_t start = snap_down(lo + (hi - lo - total) / 2);
+                int net_k = run.nodes[k];
+                int64_t x = node_x[k];
+                for (int i = 0; i < count; ++i) {
+                    int64_t cy = start + i * (Cnt_a + Cnt_b);
+                    fixed.push_back({BOSK_LAYER_CONT, {x - Cnt_a / 2, cy, x + Cnt_a / 2, cy + Cnt_a}, net_k, Tag::diffusion_contact});
+                }
+                Rect pad{x - Cnt_a / 2, start - M1_c1, x + Cnt_a / 2, start + total + M1_c1};
+                int column = contact_column[k];
+                Tag tag = Tag::diffusion_contact;
+                if (k == 0) {
+                    column = run.columns[0] - 1;
+                    pad.x0 = column_x(column) - metal1_wire / 2;
+                    tag = Tag::end_contact;
+                } else if (k == n) {
+                    column = run.columns[n - 1] + 1;
+                    pad.x1 = column_x(column) + metal1_wire / 2;
+                    tag = Tag::end_contact;
+                }
+                // a lone contact's pad grows away from the pin row to meet the Metal1 area rule
+                while (pad.width() * pad.height() < M1_d) {
+                    if (nmos) pad.y0 -= grid;
+                    else pad.y1 += grid;
+                }
+                fixed.push_back({BOSK_LAYER_METAL1, pad, net_k, tag});
+
+                Terminal t;
+                t.net = net_k;
+                t.what = std::string(tag_name(tag)) + " at x " + std::to_string(x) + " nm";
+                int64_t cx = column_x(column);
+                for (int r = 1; r < rules::rows - 1; ++r) {
+                    Rect sq = Rect::centred(cx, row_y(r), metal1_wire, metal1_wire);
+                    if (sq.y0 > pad.y1 + row_pitch || sq.y1 < pad.y0 - row_pitch) continue;
+                    Rect stub = sq;
+                    if (sq.y1 < pad.y0) stub.y1 = pad.y0;
+                    if (sq.y0 > pad.y1) stub.y0 = pad.y1;
+                    t.access.push_back({node_key(BOSK_NODE_METAL1, column, r), BOSK_NODE_METAL1, stub, BOSK_LAYER_METAL1});
+                }
+                terminals.push_back(t);
+            }
+        }
+    }
+}
+
+}  // namespace bosk

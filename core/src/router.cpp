@@ -1,0 +1,516 @@
+// Grid router on GatPoly, Metal1 and Metal2. Nets are routed one at a time in a fixed order (largest terminal box
+// first) by A* search from the net's tree to the nearest unreached terminal. Every step is checked against the
+// shapes already laid for other nets with the rule table's spacings, so owning a node is not enough to use it.
+// Nets that fail move to the front and all are routed again, for a fixed number of passes.
+#include <algorithm>
+#include <climits>
+#include <cmath>
+#include <queue>
+#include <set>
+
+#include "rules.hpp"
+#include "symbolic.hpp"
+
+namespace bosk {
+
+namespace {
+
+using namespace rules;
+
+constexpr int passes = 4;
+constexpr long expansion_limit = 200000;
+constexpr int layers = 3;  // poly, Metal1, Metal2
+
+const int step_cost[layers] = {3, 2, 20};
+constexpr int cont_cost = 4;
+constexpr int via1_cost = 40;
+
+int layer_of_kind(int kind) {
+    switch (kind) {
+    case BOSK_NODE_POLY: return BOSK_LAYER_GATPOLY;
+    case BOSK_NODE_METAL1: return BOSK_LAYER_METAL1;
+    default: return BOSK_LAYER_METAL2;
+    }
+}
+
+int64_t wire_of_kind(int kind) {
+    switch (kind) {
+    case BOSK_NODE_POLY: return poly_wire;
+    case BOSK_NODE_METAL1: return metal1_wire;
+    default: return metal2_wire;
+    }
+}
+
+int64_t spacing(const Shape &a, const Shape &b) {
+    switch (a.layer) {
+    case BOSK_LAYER_GATPOLY: return Gat_b;
+    case BOSK_LAYER_METAL1: return (a.tag == Tag::rail || b.tag == Tag::rail) ? M1_e : M1_b;
+    case BOSK_LAYER_METAL2: return Mn_b;
+    case BOSK_LAYER_CONT: return Cnt_b;
+    case BOSK_LAYER_VIA1: return V1_b;
+    default: return 0;
+    }
+}
+
+}  // namespace
+
+// Shapes that a node of the given kind lays at (column, row) for a net
+std::vector<Shape> node_shapes(int kind, int column, int row, int net) {
+    int64_t x = column_x(column), y = row_y(row);
+    long key = node_key(kind, column, row);
+    std::vector<Shape> out;
+    switch (kind) {
+    case BOSK_NODE_POLY:
+    case BOSK_NODE_METAL1:
+    case BOSK_NODE_METAL2: {
+        int64_t w = wire_of_kind(kind);
+        out.push_back({layer_of_kind(kind), Rect::centred(x, y, w, w), net, Tag::wire, key});
+        break;
+    }
+    case BOSK_NODE_CONT:
+        out.push_back({BOSK_LAYER_GATPOLY, Rect::centred(x, y, poly_pad, poly_pad), net, Tag::poly_pad, key});
+        out.push_back({BOSK_LAYER_CONT, Rect::centred(x, y, Cnt_a, Cnt_a), net, Tag::poly_pad, key});
+        out.push_back({BOSK_LAYER_METAL1, Rect::centred(x, y, cont_metal1_pad, cont_metal1_pad), net, Tag::cont_pad, key});
+        break;
+    case BOSK_NODE_VIA1:
+        out.push_back({BOSK_LAYER_VIA1, Rect::centred(x, y, V1_a, V1_a), net, Tag::via_pad, key});
+        out.push_back({BOSK_LAYER_METAL1, Rect::centred(x, y, via1_metal1_pad, via1_metal1_pad), net, Tag::via_pad, key});
+        out.push_back({BOSK_LAYER_METAL2, Rect::centred(x, y, via1_metal2_pad, via1_metal2_pad), net, Tag::via_pad, key});
+        break;
+    default:
+        throw Error(BOSK_ERR_ARGUMENT, "unknown node kind " + std::to_string(kind));
+    }
+    return out;
+}
+
+static Shape edge_shape(int kind, int c0, int r0, int c1, int r1, int net) {
+    int64_t w = wire_of_kind(kind);
+    Rect a = Rect::centred(column_x(c0), row_y(r0), w, w);
+    Rect b = Rect::centred(column_x(c1), row_y(r1), w, w);
+    return {layer_of_kind(kind), a.joined(b), net, Tag::wire, -1};
+}
+
+// Empty when the shapes may be laid for the net, else the reason
+static std::string conflict(const Cell &cell, const std::vector<Shape> &candidates, int net) {
+    const std::vector<Shape> *sets[2] = {&cell.fixed, &cell.routed};
+    for (const Shape &c : candidates) {
+        for (auto *set : sets)
+            for (const Shape &s : *set) {
+                int64_t g2 = gap_squared(c.rect, s.rect);
+                int64_t need = 0;
+                if (s.layer == c.layer) {
+                    need = spacing(c, s);
+                    if (need == 0) continue;
+                    // shapes of the same net may come close: the access stub joins a node to its terminal
+                    if (s.net == net && s.net >= 0) continue;
+                    if (g2 >= need * need) {
+                        continue;
+                    }
+                } else if (c.layer == BOSK_LAYER_GATPOLY && s.layer == BOSK_LAYER_ACTIV) {
+                    need = Gat_d;
+                    if (g2 >= need * need) continue;
+                } else if (c.layer == BOSK_LAYER_CONT && s.layer == BOSK_LAYER_ACTIV) {
+                    need = Cnt_e;
+                    if (g2 >= need * need) continue;
+                } else {
+                    continue;
+                }
+                std::string other = s.net >= 0 ? "net " + cell.net_names[s.net] : "no net";
+                double gap = g2 > 0 ? std::sqrt(static_cast<double>(g2)) / 1000.0 : 0.0;
+                char buf[64];
+                snprintf(buf, sizeof buf, "%.3f um", gap);
+                return std::string(tag_name(c.tag)) + " is " + buf + " from the " + tag_name(s.tag) + " of " + other +
+                       ", needs " + std::to_string(need / 1000.0).substr(0, 5) + " um";
+            }
+    }
+    return "";
+}
+
+std::string node_refusal(const Cell &cell, int net, int kind, int column, int row) {
+    if (column < 0 || column >= cell.columns || row < 0 || row >= rules::rows) return "node is outside the cell";
+    auto it = cell.owner.find(node_key(kind, column, row));
+    if (it != cell.owner.end() && it->second != net) return "node is owned by net " + cell.net_names[it->second];
+    return conflict(cell, node_shapes(kind, column, row, net), net);
+}
+
+namespace {
+
+struct State {
+    int layer, column, row;
+};
+
+class Search {
+public:
+    Search(Cell &cell, int net) : cell_(cell), net_(net), size_(layers * cell.columns * rules::rows) {}
+
+    int index(int layer, int column, int row) const { return (layer * cell_.columns + column) * rules::rows + row; }
+    State state(int i) const {
+        int row = i % rules::rows;
+        int column = (i / rules::rows) % cell_.columns;
+        return {i / (rules::rows * cell_.columns), column, row};
+    }
+    static int kind(int layer) { return layer == 0 ? BOSK_NODE_POLY : layer == 1 ? BOSK_NODE_METAL1 : BOSK_NODE_METAL2; }
+    static int layer_index(int kind) { return kind == BOSK_NODE_POLY ? 0 : kind == BOSK_NODE_METAL1 ? 1 : 2; }
+
+    bool owned_by_other(long key) const {
+        auto it = cell_.owner.find(key);
+        return it != cell_.owner.end() && it->second != net_;
+    }
+
+    // shapes laid by moving from a to b
+    std::vector<Shape> move_shapes(int a, int b) const {
+        State s = state(a), t = state(b);
+        std::vector<Shape> out;
+        if (s.layer == t.layer) {
+            out.push_back(edge_shape(kind(s.layer), s.column, s.row, t.column, t.row, net_));
+            auto sq = node_shapes(kind(t.layer), t.column, t.row, net_);
+            out.insert(out.end(), sq.begin(), sq.end());
+        } else {
+            int via = std::min(s.layer, t.layer) == 0 ? BOSK_NODE_CONT : BOSK_NODE_VIA1;
+            out = node_shapes(via, t.column, t.row, net_);
+        }
+        return out;
+    }
+
+    bool move_legal(int a, int b) const {
+        State s = state(a), t = state(b);
+        if (owned_by_other(node_key(kind(t.layer), t.column, t.row))) return false;
+        if (s.layer != t.layer) {
+            int via = std::min(s.layer, t.layer) == 0 ? BOSK_NODE_CONT : BOSK_NODE_VIA1;
+            if (owned_by_other(node_key(via, t.column, t.row))) return false;
+        }
+        return conflict(cell_, move_shapes(a, b), net_).empty();
+    }
+
+    // sources: index to the access used (-1 for a tree node); targets: index to access per terminal
+    struct Result {
+        bool found = false;
+        std::vector<int> path;
+        int target = -1;
+    };
+
+    template <class IsTarget, class Heuristic>
+    Result run(const std::map<int, int> &sources, IsTarget is_target, Heuristic h) {
+        std::vector<long> cost(size_, LONG_MAX);
+        std::vector<int> parent(size_, -1);
+        using Item = std::tuple<long, long, int>;
+        std::priority_queue<Item, std::vector<Item>, std::greater<Item>> open;
+        for (auto &[i, how] : sources) {
+            (void)how;
+            cost[i] = 0;
+            open.push({h(i), 0, i});
+        }
+        long expansions = 0;
+        while (!open.empty()) {
+            auto [f, g, i] = open.top();
+            open.pop();
+            (void)f;
+            if (g > cost[i]) continue;
+            if (++expansions > expansion_limit) break;
+            if (is_target(i)) {
+                Result r;
+                r.found = true;
+                r.target = i;
+                for (int k = i; k >= 0; k = parent[k]) r.path.push_back(k);
+                std::reverse(r.path.begin(), r.path.end());
+                return r;
+            }
+            State s = state(i);
+            std::vector<std::pair<int, int>> next;
+            const int dc[4] = {1, -1, 0, 0}, dr[4] = {0, 0, 1, -1};
+            for (int d = 0; d < 4; ++d) {
+                int c = s.column + dc[d], r = s.row + dr[d];
+                if (c < 0 || c >= cell_.columns || r < 0 || r >= rules::rows) continue;
+                next.push_back({index(s.layer, c, r), step_cost[s.layer]});
+            }
+            if (s.layer == 0) next.push_back({index(1, s.column, s.row), cont_cost});
+            if (s.layer == 1) {
+                next.push_back({index(0, s.column, s.row), cont_cost});
+                next.push_back({index(2, s.column, s.row), via1_cost});
+            }
+            if (s.layer == 2) next.push_back({index(1, s.column, s.row), via1_cost});
+            for (auto &[j, step] : next) {
+                long ng = g + step;
+                if (ng >= cost[j]) continue;
+                if (!move_legal(i, j)) continue;
+                cost[j] = ng;
+                parent[j] = i;
+                open.push({ng + h(j), ng, j});
+            }
+        }
+        return {};
+    }
+
+    Cell &cell_;
+    int net_;
+    int size_;
+};
+
+void commit(Cell &cell, const std::vector<Shape> &shapes, int net) {
+    for (const Shape &s : shapes) {
+        cell.routed.push_back(s);
+        cell.routed.back().net = net;
+        if (s.node >= 0) cell.owner[s.node] = net;
+    }
+}
+
+}  // namespace
+
+// Fill the gaps between shapes of one net that are closer than the layer's spacing, so that no notch is left.
+// A fill that would come too close to another net is left out; the DRC then reports it.
+static void fill_notches(Cell &cell, int net) {
+    for (int round = 0; round < 3; ++round) {
+        std::vector<Shape> mine;
+        for (auto *set : {&cell.fixed, &cell.routed})
+            for (const Shape &s : *set)
+                if (s.net == net && (s.layer == BOSK_LAYER_GATPOLY || s.layer == BOSK_LAYER_METAL1 || s.layer == BOSK_LAYER_METAL2))
+                    mine.push_back(s);
+        std::vector<Shape> fills;
+        for (size_t i = 0; i < mine.size(); ++i)
+            for (size_t j = i + 1; j < mine.size(); ++j) {
+                const Shape &a = mine[i], &b = mine[j];
+                if (a.layer != b.layer) continue;
+                int64_t need = spacing(a, b);
+                int64_t g2 = gap_squared(a.rect, b.rect);
+                if (g2 == 0 || g2 >= need * need) continue;
+                Rect fill;
+                int64_t x0 = std::max(a.rect.x0, b.rect.x0), x1 = std::min(a.rect.x1, b.rect.x1);
+                int64_t y0 = std::max(a.rect.y0, b.rect.y0), y1 = std::min(a.rect.y1, b.rect.y1);
+                if (x1 > x0) fill = {x0, std::min(a.rect.y1, b.rect.y1), x1, std::max(a.rect.y0, b.rect.y0)};
+                else if (y1 > y0) fill = {std::min(a.rect.x1, b.rect.x1), y0, std::max(a.rect.x0, b.rect.x0), y1};
+                else continue;
+                Shape f{a.layer, fill, net, Tag::wire, -1};
+                if (conflict(cell, {f}, net).empty()) fills.push_back(f);
+            }
+        if (fills.empty()) return;
+        for (auto &f : fills) cell.routed.push_back(f);
+    }
+}
+
+// Route one net; false when a terminal or the pin cannot be reached
+static bool route_net(Cell &cell, int net, std::string &why) {
+    std::vector<int> terms;
+    for (size_t t = 0; t < cell.terminals.size(); ++t)
+        if (cell.terminals[t].net == net) terms.push_back(static_cast<int>(t));
+    bool is_pin = std::find(cell.pins.begin(), cell.pins.end(), net) != cell.pins.end();
+    if (terms.empty()) {
+        why = "it reaches no device";
+        return false;
+    }
+
+    Search search(cell, net);
+    std::set<int> tree;
+    std::vector<bool> joined(terms.size(), false);
+    joined[0] = true;
+
+    auto access_ok = [&](const Access &a) {
+        if (search.owned_by_other(a.node)) return false;
+        std::vector<Shape> stub{{a.stub_layer, a.stub, net, Tag::stub, -1}};
+        int kind, c, r;
+        node_of(a.node, kind, c, r);
+        auto sq = node_shapes(kind, c, r, net);
+        stub.insert(stub.end(), sq.begin(), sq.end());
+        return conflict(cell, stub, net).empty();
+    };
+    auto lay_access = [&](const Access &a) {
+        int kind, c, r;
+        node_of(a.node, kind, c, r);
+        std::vector<Shape> s{{a.stub_layer, a.stub, net, Tag::stub, -1}};
+        auto sq = node_shapes(kind, c, r, net);
+        s.insert(s.end(), sq.begin(), sq.end());
+        commit(cell, s, net);
+        tree.insert(search.index(Search::layer_index(kind), c, r));
+    };
+
+    for (size_t done = 1; done < terms.size(); ++done) {
+        std::map<int, int> sources;
+        for (int i : tree) sources[i] = -1;
+        for (size_t k = 0; k < terms.size(); ++k) {
+            if (!joined[k]) continue;
+            auto &acc = cell.terminals[terms[k]].access;
+            for (size_t a = 0; a < acc.size(); ++a) {
+                int kind, c, r;
+                node_of(acc[a].node, kind, c, r);
+                int i = search.index(Search::layer_index(kind), c, r);
+                if (!sources.count(i) && access_ok(acc[a])) sources[i] = static_cast<int>(k * 1000 + a);
+            }
+        }
+        std::map<int, std::pair<int, int>> targets;
+        for (size_t k = 0; k < terms.size(); ++k) {
+            if (joined[k]) continue;
+            auto &acc = cell.terminals[terms[k]].access;
+            for (size_t a = 0; a < acc.size(); ++a) {
+                int kind, c, r;
+                node_of(acc[a].node, kind, c, r);
+                int i = search.index(Search::layer_index(kind), c, r);
+                if (!targets.count(i) && access_ok(acc[a])) targets[i] = {static_cast<int>(k), static_cast<int>(a)};
+            }
+        }
+        if (sources.empty() || targets.empty()) {
+            why = "a terminal has no free access node";
+            return false;
+        }
+        auto h = [&](int i) {
+            State s = search.state(i);
+            long best = LONG_MAX;
+            for (auto &[t, ka] : targets) {
+                (void)ka;
+                State u = search.state(t);
+                long d = std::abs(s.column - u.column) * 2L + std::abs(s.row - u.row) * 2L;
+                best = std::min(best, d);
+            }
+            return best;
+        };
+        auto result = search.run(sources, [&](int i) { return targets.count(i) > 0; }, h);
+        if (!result.found) {
+            why = "no legal path reaches the " + cell.terminals[terms[targets.begin()->second.first]].what;
+            return false;
+        }
+
+        // source access stub, path, target access stub
+        int first = result.path.front();
+        if (!tree.count(first)) {
+            int code = sources[first];
+            lay_access(cell.terminals[terms[code / 1000]].access[code % 1000]);
+        }
+        for (size_t p = 1; p < result.path.size(); ++p) {
+            auto s = search.move_shapes(result.path[p - 1], result.path[p]);
+            commit(cell, s, net);
+            State st = search.state(result.path[p]);
+            tree.insert(result.path[p]);
+            (void)st;
+        }
+        auto [k, a] = targets[result.target];
+        lay_access(cell.terminals[terms[k]].access[a]);
+        joined[k] = true;
+    }
+    if (terms.size() == 1) {
+        auto &acc = cell.terminals[terms[0]].access;
+        bool laid = false;
+        for (auto &a : acc)
+            if (is_pin && access_ok(a)) {
+                lay_access(a);
+                laid = true;
+                break;
+            }
+        if (is_pin && !laid) {
+            why = "its only terminal has no free access node";
+            return false;
+        }
+    }
+
+    if (!is_pin) {
+        fill_notches(cell, net);
+        return true;
+    }
+
+    // pin: the cheapest Metal1 node from the tree where a pin pad fits
+    std::map<int, int> sources;
+    for (int i : tree) sources[i] = -1;
+    auto pin_shapes = [&](int i) {
+        State s = search.state(i);
+        return std::vector<Shape>{{BOSK_LAYER_METAL1, Rect::centred(column_x(s.column), row_y(s.row), pin_width, pin_height), net, Tag::pin, -1}};
+    };
+    auto is_pin_node = [&](int i) {
+        State s = search.state(i);
+        if (s.layer != 1 || s.row < 2 || s.row > rules::rows - 3) return false;
+        return conflict(cell, pin_shapes(i), net).empty();
+    };
+    auto result = search.run(sources, is_pin_node, [](int) { return 0L; });
+    if (!result.found) {
+        why = "no Metal1 node near it can hold a pin";
+        return false;
+    }
+    for (size_t p = 1; p < result.path.size(); ++p) commit(cell, search.move_shapes(result.path[p - 1], result.path[p]), net);
+    commit(cell, pin_shapes(result.target), net);
+    fill_notches(cell, net);
+    return true;
+}
+
+void Cell::route() {
+    if (!placed) throw Error(BOSK_ERR_STATE, "cell " + name + " is not placed");
+    if (routed_ok) throw Error(BOSK_ERR_STATE, "cell " + name + " is already routed");
+
+    // nets with two terminals or a pin, largest terminal box first
+    struct Order {
+        int net;
+        long area;
+    };
+    std::vector<Order> order;
+    for (int n = 0; n < static_cast<int>(net_names.size()); ++n) {
+        int count = 0;
+        int c0 = INT_MAX, c1 = INT_MIN, r0 = INT_MAX, r1 = INT_MIN;
+        for (auto &t : terminals) {
+            if (t.net != n) continue;
+            ++count;
+            for (auto &a : t.access) {
+                int kind, c, r;
+                node_of(a.node, kind, c, r);
+                c0 = std::min(c0, c);
+                c1 = std::max(c1, c);
+                r0 = std::min(r0, r);
+                r1 = std::max(r1, r);
+            }
+        }
+        bool is_pin = std::find(pins.begin(), pins.end(), n) != pins.end();
+        if (count >= 2 || is_pin) order.push_back({n, count ? static_cast<long>(c1 - c0 + 1) * (r1 - r0 + 1) : 0});
+    }
+    std::stable_sort(order.begin(), order.end(), [](const Order &a, const Order &b) { return a.area > b.area; });
+
+    std::map<long, int> claimed = owner;
+    std::string failure;
+    for (int pass = 0; pass < passes; ++pass) {
+        routed.clear();
+        owner = claimed;
+        std::vector<Order> failed, passed;
+        for (auto &o : order) {
+            std::string why;
+            if (route_net(*this, o.net, why)) {
+                passed.push_back(o);
+            } else {
+                if (failed.empty()) failure = "net " + net_names[o.net] + " of cell " + name + " cannot be routed: " + why;
+                failed.push_back(o);
+            }
+        }
+        if (failed.empty()) {
+            routed_ok = true;
+            break;
+        }
+        order = failed;
+        order.insert(order.end(), passed.begin(), passed.end());
+    }
+    if (!routed_ok) {
+        routed.clear();
+        owner = claimed;
+        throw Error(BOSK_ERR_ROUTE, failure);
+    }
+
+    // connected Metal2 pieces
+    std::set<std::pair<int, int>> m2;
+    for (auto &[key, net] : owner) {
+        int kind, c, r;
+        node_of(key, kind, c, r);
+        if (kind == BOSK_NODE_METAL2 && claimed.find(key) == claimed.end()) m2.insert({c, r});
+    }
+    metal2_wires = 0;
+    std::set<std::pair<int, int>> seen;
+    for (auto &p : m2) {
+        if (seen.count(p)) continue;
+        ++metal2_wires;
+        std::vector<std::pair<int, int>> stack{p};
+        while (!stack.empty()) {
+            auto q = stack.back();
+            stack.pop_back();
+            if (seen.count(q) || !m2.count(q)) continue;
+            int n = owner[node_key(BOSK_NODE_METAL2, q.first, q.second)];
+            seen.insert(q);
+            for (auto d : {std::pair{1, 0}, std::pair{-1, 0}, std::pair{0, 1}, std::pair{0, -1}}) {
+                std::pair<int, int> u{q.first + d.first, q.second + d.second};
+                auto it = owner.find(node_key(BOSK_NODE_METAL2, u.first, u.second));
+                if (it != owner.end() && it->second == n) stack.push_back(u);
+            }
+        }
+    }
+}
+
+}  // namespace bosk

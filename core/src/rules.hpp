@@ -1,0 +1,54 @@
+// Rule table of the kit's DRC deck, and the grid derived from it
+#pragma once
+
+#include <cstdint>
+
+namespace bosk::rules {
+
+#define BOSK_RULE(name, value) constexpr int64_t name = value;
+#include "rules_sg13g2.inc"
+#undef BOSK_RULE
+
+constexpr int64_t column_pitch = 480;
+constexpr int64_t column_offset = 240;
+constexpr int64_t row_pitch = 420;
+constexpr int rows = 10;
+
+// Routing widths and via pads on the grid
+constexpr int64_t poly_wire = 160;
+constexpr int64_t metal1_wire = M1_a;
+constexpr int64_t metal2_wire = Mn_a;
+constexpr int64_t poly_pad = Cnt_a + 2 * Cnt_d;
+constexpr int64_t cont_metal1_pad = Cnt_a + 2 * M1_c1;
+constexpr int64_t via1_metal1_pad = V1_a + 2 * V1_c1;
+constexpr int64_t via1_metal2_pad = V1_a + 2 * Mn_c1;
+
+// A pin lands a Via1 with endcap enclosure and meets the Metal1 area rule on its own
+constexpr int64_t pin_width = 290;
+constexpr int64_t pin_height = 320;
+
+inline int64_t column_x(int column) { return column_offset + column_pitch * column; }
+inline int64_t row_y(int row) { return row_pitch * row; }
+
+inline int64_t snap_down(int64_t v) { return v >= 0 ? v / grid * grid : -((-v + grid - 1) / grid * grid); }
+inline int64_t snap_up(int64_t v) { return -snap_down(-v); }
+
+// Strip-end contact centre from the gate centre: half the gate, Cnt.f, half the contact
+inline int64_t end_contact_offset(int64_t l) { return snap_up(l / 2 + Cnt_f + Cnt_a / 2); }
+
+// Series gates with no contact between them keep Gat.b between their poly
+inline int series_pitch(int64_t l) {
+    int columns = 1;
+    while (column_pitch * columns - l < Gat_b) ++columns;
+    return columns;
+}
+
+// Two strip ends facing each other keep Act.b between their Activ
+inline int break_pitch(int64_t l_left, int64_t l_right) {
+    int64_t need = end_contact_offset(l_left) + end_contact_offset(l_right) + 2 * (Cnt_a / 2 + Cnt_c) + Act_b;
+    int columns = 1;
+    while (column_pitch * columns < need) ++columns;
+    return columns;
+}
+
+}  // namespace bosk::rules

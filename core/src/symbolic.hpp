@@ -1,0 +1,117 @@
+// Symbolic cell: devices, strips, gate columns, nets, terminals and the shapes laid for them
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "bosk/bosk.h"
+#include "geometry.hpp"
+
+namespace bosk {
+
+struct Error : std::runtime_error {
+    bosk_status status;
+    Error(bosk_status s, const std::string &m) : std::runtime_error(m), status(s) {}
+};
+
+// One transistor after stack and finger expansion
+struct Segment {
+    std::string name;
+    int type = BOSK_NMOS;
+    int drain = -1, gate = -1, source = -1;
+    int64_t w = 0, l = 0;
+};
+
+struct PlacedGate {
+    int segment = -1;
+    int column = -1;
+    bool flipped = false;  // source on the right
+    int left_net() const;
+};
+
+// A continuous piece of diffusion: gates in column order, nets between them
+struct Run {
+    std::vector<int> segments;
+    std::vector<bool> flipped;
+    std::vector<int> nodes;  // nets, one more than segments
+    std::vector<int> columns;
+};
+
+struct Strip {
+    int type = BOSK_NMOS;
+    std::vector<Run> runs;
+};
+
+enum class Tag { none, rail, tie, activ, gate, end_contact, diffusion_contact, poly_pad, cont_pad, via_pad, pin, wire, stub };
+
+const char *tag_name(Tag t);
+
+struct Shape {
+    int layer = BOSK_LAYER_METAL1;
+    Rect rect;
+    int net = -1;
+    Tag tag = Tag::none;
+    long node = -1;  // grid node key, or -1
+};
+
+// A place a net must reach, with grid nodes from which it can be reached and the stub that joins each
+struct Access {
+    long node;
+    int kind;  // node kind of the access point
+    Rect stub;
+    int stub_layer;
+};
+
+struct Terminal {
+    int net = -1;
+    std::string what;
+    std::vector<Access> access;
+};
+
+class Cell {
+public:
+    Cell(std::string name, const bosk_template &tmpl);
+
+    std::string name;
+    bosk_template tmpl;
+
+    std::vector<std::string> net_names;
+    std::map<std::string, int> net_index;
+    std::vector<Segment> segments;
+    std::vector<std::string> device_names;
+    std::vector<int> pins;
+
+    // placement
+    bool placed = false;
+    Strip strips[2];
+    int columns = 0;
+    int64_t n_top = 0, p_bottom = 0;
+
+    // shapes and routing
+    std::vector<Shape> fixed;
+    std::vector<Shape> routed;
+    std::vector<Terminal> terminals;
+    std::map<long, int> owner;  // grid node key to net
+    bool routed_ok = false;
+    int metal2_wires = 0;
+
+    int net(const std::string &n);
+    int find_net(const std::string &n) const;
+    void add_device(const bosk_device &d);
+    void add_pin(const std::string &n);
+
+    void place();
+    void lay_fixed();
+    void route();
+
+    int pin_row() const { return 4; }
+};
+
+long node_key(int kind, int column, int row);
+void node_of(long key, int &kind, int &column, int &row);
+
+int64_t parse_check_width(int64_t w, const std::string &what);
+
+}  // namespace bosk

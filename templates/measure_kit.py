@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+"""Measure the single-height template from a kit standard cell.
+
+Every figure is taken from the drawn shapes of the reference cell. The rails
+are found as the Metal1 pin rectangles that cross the whole cell at its bottom
+and top edges, and the ties, NWell, pSD and tie contacts are then found from
+the rails. A shape that is missing, not a rectangle or not unique stops the
+run with a message, and nothing is written.
+"""
+
+import argparse
+import decimal
+import json
+import os
+import sys
+import tempfile
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DEFAULT_OUT = os.path.join(ROOT, "templates", "single.json")
+DEFAULT_CELL = "sg13g2_inv_1"
+STDCELL_DIR = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+KIT_GDS = os.path.join(STDCELL_DIR, "gds", "sg13g2_stdcell.gds")
+KIT_LEFS = [os.path.join(STDCELL_DIR, "lef", "sg13g2_tech.lef"),
+            os.path.join(STDCELL_DIR, "lef", "sg13g2_stdcell.lef")]
+SITE = "CoreSite"
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1 pin": (8, 2),
+    "Metal1 text": (8, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 4),
+}
+
+
+class TemplateError(Exception):
+    pass
+
+
+def kit_path(relative):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise TemplateError("PDK_ROOT is not set, and no file was given for %s" % os.path.basename(relative))
+    return os.path.join(pdk_root, relative)
+
+
+def layer_name(name):
+    return "%s %d/%d" % ((name,) + LAYERS[name])
+
+
+def read_cell(gds_path, cell_name):
+    if not os.path.isfile(gds_path):
+        raise TemplateError("%s: GDS file not found" % gds_path)
+    layout = db.Layout()
+    try:
+        layout.read(gds_path)
+    except RuntimeError as error:
+        raise TemplateError("%s: cannot read GDS (%s)" % (gds_path, error))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise TemplateError("%s: cell %s not found" % (gds_path, cell_name))
+    return layout, cell
+
+
+def region(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def texts(layout, cell, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return []
+    return list(db.Texts(cell.begin_shapes_rec(index)).each())
+
+
+def only_box(polygons, what):
+    if not polygons:
+        raise TemplateError("missing: %s" % what)
+    if len(polygons) > 1:
+        places = ", ".join(str(polygon.bbox()) for polygon in polygons)
+        raise TemplateError("ambiguous: %d shapes could be %s (%s)" % (len(polygons), what, places))
+    polygon = polygons[0]
+    if not polygon.is_box():
+        raise TemplateError("%s is not a rectangle (%s)" % (what, polygon))
+    return polygon.bbox()
+
+
+def spans_width(box, boundary):
+    return box.left <= boundary.left and box.right >= boundary.right
+
+
+def overlapping(shapes, other):
+    return [polygon for polygon in shapes.each() if not db.Region(polygon).overlapping(other).is_empty()]
+
+
+def find_rail(pins, metal1, labels, boundary, edge_y, net):
+    what = "%s rail (%s rectangle across the full cell width at y = %s dbu)" % (net, layer_name("Metal1 pin"), edge_y)
+    candidates = [polygon for polygon in pins.each()
+                  if spans_width(polygon.bbox(), boundary) and polygon.bbox().bottom < edge_y < polygon.bbox().top]
+    rail = only_box(candidates, what)
+
+    if not (db.Region(rail) - metal1).is_empty():
+        raise TemplateError("%s rail pin %s is not covered by %s" % (net, rail, layer_name("Metal1")))
+
+    names = sorted({text.string for text in labels if rail.contains(text.position())})
+    if names != [net]:
+        raise TemplateError("%s rail pin %s carries labels %s on %s, expected %s"
+                            % (net, rail, names or "none", layer_name("Metal1 text"), net))
+    return rail
+
+
+def find_tie(activ, boundary, rail, net):
+    centre = (rail.bottom + rail.top) / 2
+    what = "%s tie (%s strip across the full cell width under the rail)" % (net, layer_name("Activ"))
+    candidates = [polygon for polygon in activ.each()
+                  if spans_width(polygon.bbox(), boundary) and polygon.bbox().bottom <= centre <= polygon.bbox().top]
+    return only_box(candidates, what)
+
+
+def tie_contacts(contacts, tie, rail, net):
+    boxes = []
+    for polygon in contacts.each():
+        box = polygon.bbox()
+        if not tie.contains(box.center()):
+            continue
+        if not polygon.is_box() or box.width() != box.height():
+            raise TemplateError("%s tie contact %s is not a square" % (net, polygon))
+        if not tie.contains(box.p1) or not tie.contains(box.p2):
+            raise TemplateError("%s tie contact %s is not inside the tie %s" % (net, box, tie))
+        boxes.append(box)
+
+    if len(boxes) < 2:
+        raise TemplateError("%s tie has %d contacts in %s, at least two are needed for a pitch"
+                            % (net, len(boxes), layer_name("Cont")))
+
+    sizes = sorted({box.width() for box in boxes})
+    if len(sizes) != 1:
+        raise TemplateError("%s tie contacts differ in size: %s dbu" % (net, sizes))
+
+    rail_twice = rail.bottom + rail.top
+    for box in boxes:
+        if box.bottom + box.top != rail_twice:
+            raise TemplateError("%s tie contact %s is not centred on the rail %s" % (net, box, rail))
+
+    doubled = sorted(box.left + box.right for box in boxes)
+    steps = sorted({b - a for a, b in zip(doubled, doubled[1:])})
+    if len(steps) != 1:
+        raise TemplateError("%s tie contacts are not evenly spaced (centres x2 in dbu: %s)" % (net, doubled))
+    return {"size": sizes[0], "pitch": steps[0] / 2, "offset": doubled[0] / 2}
+
+
+def plain(value):
+    return int(value) if value == int(value) else value
+
+
+def same(values, what):
+    first = values[0][1]
+    for _, value in values[1:]:
+        if value != first:
+            listing = ", ".join("%s %s" % (label, plain(number)) for label, number in values)
+            raise TemplateError("%s differs (%s dbu)" % (what, listing))
+    return first
+
+
+def lef_tokens(path):
+    if not os.path.isfile(path):
+        raise TemplateError("%s: LEF file not found" % path)
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise TemplateError("%s: cannot read LEF (%s)" % (path, error))
+    tokens = []
+    for line in lines:
+        tokens.extend(line.split("#", 1)[0].replace(";", " ; ").split())
+    return tokens
+
+
+def site_sizes(path):
+    tokens = lef_tokens(path)
+    sizes = []
+    for index in range(len(tokens) - 2):
+        # A macro's "SITE CoreSite ;" only names the site, so skip it.
+        if tokens[index] != "SITE" or tokens[index + 1] != SITE or tokens[index + 2] == ";":
+            continue
+        cursor = index + 2
+        while cursor < len(tokens) and not (tokens[cursor] == "END" and tokens[cursor + 1:cursor + 2] == [SITE]):
+            if tokens[cursor] == "SIZE":
+                if tokens[cursor + 2:cursor + 3] != ["BY"] or len(tokens) < cursor + 4:
+                    raise TemplateError("%s: SITE %s has an unreadable SIZE" % (path, SITE))
+                try:
+                    sizes.append((decimal.Decimal(tokens[cursor + 1]), decimal.Decimal(tokens[cursor + 3])))
+                except decimal.InvalidOperation:
+                    raise TemplateError("%s: SITE %s has an unreadable SIZE" % (path, SITE))
+            cursor += 1
+    return sizes
+
+
+def read_site(lef_paths):
+    sizes = []
+    for path in lef_paths:
+        sizes.extend(site_sizes(path))
+    if not sizes:
+        raise TemplateError("missing: SITE %s with a SIZE in %s" % (SITE, ", ".join(lef_paths)))
+    if len(set(sizes)) != 1:
+        raise TemplateError("SITE %s has differing sizes %s in %s" % (SITE, sorted(set(sizes)), ", ".join(lef_paths)))
+    width, height = (value * 1000 for value in sizes[0])
+    if width % 1 or height % 1:
+        raise TemplateError("SITE %s size %s is not on the 1 nm grid" % (SITE, sizes[0]))
+    return int(width), int(height)
+
+
+def measure(gds_path, cell_name, lef_paths):
+    layout, cell = read_cell(gds_path, cell_name)
+    nm = decimal.Decimal(str(layout.dbu)) * 1000
+
+    def to_nm(value):
+        return int((decimal.Decimal(str(value)) * nm).to_integral_value(rounding=decimal.ROUND_HALF_UP))
+
+    # Cell frame
+    boundary = only_box(list(region(layout, cell, "prBoundary").each()),
+                        "cell boundary (%s)" % layer_name("prBoundary"))
+    x0, y0 = boundary.left, boundary.bottom
+    height_nm = to_nm(boundary.height())
+    width_nm = to_nm(boundary.width())
+
+    site_width_nm, site_height_nm = read_site(lef_paths)
+    if site_height_nm != height_nm:
+        raise TemplateError("SITE %s height %d nm differs from the cell height %d nm of %s"
+                            % (SITE, site_height_nm, height_nm, cell_name))
+    if width_nm % site_width_nm:
+        raise TemplateError("cell width %d nm of %s is not a whole number of %d nm sites"
+                            % (width_nm, cell_name, site_width_nm))
+
+    # Rails
+    pins = region(layout, cell, "Metal1 pin")
+    metal1 = region(layout, cell, "Metal1")
+    labels = texts(layout, cell, "Metal1 text")
+    vss = find_rail(pins, metal1, labels, boundary, boundary.bottom, "VSS")
+    vdd = find_rail(pins, metal1, labels, boundary, boundary.top, "VDD")
+    rail_width = same([("VSS", vss.height()), ("VDD", vdd.height())], "rail width")
+
+    # Ties and their contacts
+    activ = region(layout, cell, "Activ")
+    vss_tie = find_tie(activ, boundary, vss, "VSS")
+    vdd_tie = find_tie(activ, boundary, vdd, "VDD")
+    tie_width = same([("VSS", vss_tie.height()), ("VDD", vdd_tie.height())], "tie width")
+
+    contacts = region(layout, cell, "Cont")
+    vss_contacts = tie_contacts(contacts, vss_tie, vss, "VSS")
+    vdd_contacts = tie_contacts(contacts, vdd_tie, vdd, "VDD")
+    contact = {key: same([("VSS", vss_contacts[key]), ("VDD", vdd_contacts[key])], "tie contact " + key)
+               for key in ("size", "pitch", "offset")}
+
+    # NWell around the VDD tie
+    nwell_region = region(layout, cell, "NWell")
+    nwell = only_box(overlapping(nwell_region, db.Region(vdd_tie)),
+                     "NWell under the VDD tie (%s)" % layer_name("NWell"))
+    nwell_overhang = same([("left", x0 - nwell.left), ("right", nwell.right - boundary.right)], "NWell overhang")
+
+    # pSD over the substrate tie and over the PMOS gates
+    psd = region(layout, cell, "pSD")
+    psd_tie = only_box(overlapping(psd, db.Region(vss_tie)), "pSD over the VSS tie (%s)" % layer_name("pSD"))
+
+    pmos_gates = (region(layout, cell, "GatPoly") & activ) & nwell_region
+    if pmos_gates.is_empty():
+        raise TemplateError("missing: PMOS gate (%s over %s inside %s)"
+                            % (layer_name("GatPoly"), layer_name("Activ"), layer_name("NWell")))
+    psd_pmos = only_box(overlapping(psd, pmos_gates), "pSD over the PMOS (%s)" % layer_name("pSD"))
+    psd_overhang = same([("tie left", x0 - psd_tie.left), ("tie right", psd_tie.right - boundary.right),
+                         ("PMOS left", x0 - psd_pmos.left), ("PMOS right", psd_pmos.right - boundary.right)],
+                        "pSD overhang")
+
+    def um(value):
+        return round(to_nm(value) / 1000, 3)
+
+    return {
+        "generated_by": "templates/measure_kit.py from %s in %s" % (cell_name, os.path.basename(gds_path)),
+        "height_um": um(boundary.height()),
+        "site_width_um": round(site_width_nm / 1000, 3),
+        "reference_cell_width_um": um(boundary.width()),
+        "rail_width_um": um(rail_width),
+        "vss_rail_y_um": um((vss.bottom + vss.top) / 2 - y0),
+        "vdd_rail_y_um": um((vdd.bottom + vdd.top) / 2 - y0),
+        "tie_width_um": um(tie_width),
+        "tie_contact_size_um": um(contact["size"]),
+        "tie_contact_pitch_um": um(contact["pitch"]),
+        "tie_contact_offset_um": um(contact["offset"] - x0),
+        "nwell_bottom_um": um(nwell.bottom - y0),
+        "nwell_top_um": um(nwell.top - y0),
+        "nwell_overhang_um": um(nwell_overhang),
+        "psd_pmos_bottom_um": um(psd_pmos.bottom - y0),
+        "psd_pmos_top_um": um(psd_pmos.top - y0),
+        "psd_tie_bottom_um": um(psd_tie.bottom - y0),
+        "psd_tie_top_um": um(psd_tie.top - y0),
+        "psd_overhang_um": um(psd_overhang),
+    }
+
+
+def render(template):
+    return json.dumps(template, indent=2) + "\n"
+
+
+def first_difference(measured, committed):
+    for key, value in measured.items():
+        if key not in committed:
+            return key, "missing from the committed file, measured %r" % (value,)
+        if committed[key] != value:
+            return key, "committed %r, measured %r" % (committed[key], value)
+    for key in committed:
+        if key not in measured:
+            return key, "in the committed file but not measured"
+    return None
+
+
+def write_atomic(path, text):
+    folder = os.path.dirname(os.path.abspath(path))
+    handle, temporary = tempfile.mkstemp(prefix=".template.", dir=folder)
+    try:
+        with os.fdopen(handle, "w", encoding="utf-8", newline="\n") as stream:
+            stream.write(text)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure the single-height template from a kit cell.")
+    parser.add_argument("--gds", help="GDS to measure (default: the kit's sg13g2_stdcell.gds)")
+    parser.add_argument("--cell", default=DEFAULT_CELL, help="reference cell (default: %(default)s)")
+    parser.add_argument("--lef", action="append",
+                        help="LEF holding SITE %s, may be repeated (default: the kit's tech and stdcell LEF)" % SITE)
+    parser.add_argument("--out", default=DEFAULT_OUT, help="template file to write or check")
+    parser.add_argument("--check", action="store_true", help="compare with --out instead of writing it")
+    args = parser.parse_args(argv)
+
+    try:
+        gds_path = args.gds or kit_path(KIT_GDS)
+        lef_paths = args.lef or [kit_path(path) for path in KIT_LEFS]
+        template = measure(gds_path, args.cell, lef_paths)
+
+        if args.check:
+            try:
+                with open(args.out, encoding="utf-8") as handle:
+                    committed = json.load(handle)
+            except (OSError, ValueError) as error:
+                raise TemplateError("%s: cannot read the committed template (%s)" % (args.out, error))
+            if not isinstance(committed, dict):
+                raise TemplateError("%s: the committed template is not a JSON object" % args.out)
+            difference = first_difference(template, committed)
+            if difference:
+                print("measure_kit: %s differs at %s: %s" % ((args.out,) + difference), file=sys.stderr)
+                return 1
+            return 0
+
+        try:
+            write_atomic(args.out, render(template))
+        except OSError as error:
+            raise TemplateError("%s: cannot write (%s)" % (args.out, error))
+    except TemplateError as error:
+        print("measure_kit: %s" % error, file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

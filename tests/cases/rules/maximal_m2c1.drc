@@ -1,0 +1,7 @@
+# Made-up excerpt in the form of the maximal deck, with one M2.c1 check.
+-> do
+    Via1.ext_enclosed(Metal2, 0.005.um, max_angle: 180)
+end.().output("M2.c", "Min. Metal2 enclosure of Via1 = 0.005")
+-> do
+    Via1.ext_enclosed(Metal2, 0.06.um)
+end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.06")

@@ -1,0 +1,334 @@
+"""Tests of templates/measure_kit.py against the kit cell and damaged copies of it.
+
+The damaged copies are built from the kit GDS in each test's temporary folder,
+so no kit layout is kept in the repository.
+"""
+
+import json
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOOL = os.path.join(ROOT, "templates", "measure_kit.py")
+COMMITTED = os.path.join(ROOT, "templates", "single.json")
+CASES = os.path.join(ROOT, "tests", "cases", "template")
+CELL = "sg13g2_inv_1"
+
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+ACTIV = (1, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+BOUNDARY = (189, 4)
+
+VSS_PIN = db.Box(0, -220, 1440, 220)
+VDD_PIN = db.Box(0, 3560, 1440, 4000)
+
+
+@pytest.fixture(scope="module")
+def kit_gds():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must point at the kit for the template tests"
+    path = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds",
+                        "sg13g2_stdcell.gds")
+    assert os.path.isfile(path), "kit GDS not found: %s" % path
+    return path
+
+
+def run(*args, env=None):
+    return subprocess.run([sys.executable, TOOL] + list(args), capture_output=True, text=True, env=env)
+
+
+def refused(result, *words):
+    assert result.returncode != 0, result.stdout + result.stderr
+    for word in words:
+        assert word in result.stderr, result.stderr
+
+
+def damaged(kit_gds, tmp_path, *edits):
+    layout = db.Layout()
+    layout.read(kit_gds)
+    cell = layout.cell(CELL)
+    for edit in edits:
+        edit(layout, cell)
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    path = str(tmp_path / "damaged.gds")
+    layout.write(path, options)
+    return path
+
+
+def remove(layer, box):
+    def edit(layout, cell):
+        shapes = cell.shapes(layout.layer(*layer))
+        found = [shape for shape in shapes.each() if shape.bbox() == box]
+        assert found, "no shape %s on %s in the kit cell" % (box, layer)
+        for shape in found:
+            shapes.erase(shape)
+    return edit
+
+
+def remove_containing(layer, box):
+    def edit(layout, cell):
+        shapes = cell.shapes(layout.layer(*layer))
+        found = [shape for shape in shapes.each() if shape.bbox().contains(box.center())
+                 and (shape.is_box() or shape.is_polygon() or shape.is_simple_polygon())]
+        assert found, "no shape over %s on %s in the kit cell" % (box, layer)
+        for shape in found:
+            shapes.erase(shape)
+    return edit
+
+
+def add(layer, box):
+    def edit(layout, cell):
+        cell.shapes(layout.layer(*layer)).insert(box)
+    return edit
+
+
+def measured_out(tmp_path):
+    return str(tmp_path / "single.json")
+
+
+# Kit cell
+
+def test_committed_template_matches_kit(kit_gds, tmp_path):
+    out = measured_out(tmp_path)
+    result = run("--out", out)
+    assert result.returncode == 0, result.stderr
+    with open(COMMITTED, "rb") as committed, open(out, "rb") as fresh:
+        assert fresh.read() == committed.read()
+
+    check = run("--check")
+    assert check.returncode == 0, check.stderr
+
+
+def test_committed_figures():
+    with open(COMMITTED, encoding="utf-8") as handle:
+        template = json.load(handle)
+    assert template["height_um"] == 3.78
+    assert template["site_width_um"] == 0.48
+    assert template["rail_width_um"] == 0.44
+    assert (template["vss_rail_y_um"], template["vdd_rail_y_um"]) == (0.0, 3.78)
+    assert template["tie_width_um"] == 0.30
+    assert (template["tie_contact_size_um"], template["tie_contact_pitch_um"],
+            template["tie_contact_offset_um"]) == (0.16, 0.48, 0.24)
+    assert (template["nwell_bottom_um"], template["nwell_top_um"], template["nwell_overhang_um"]) == (1.75, 4.17, 0.24)
+    assert (template["psd_pmos_bottom_um"], template["psd_pmos_top_um"]) == (1.76, 3.60)
+    assert (template["psd_tie_bottom_um"], template["psd_tie_top_um"]) == (-0.18, 0.18)
+    assert template["psd_overhang_um"] == 0.07
+
+
+def test_site_from_given_lef(kit_gds):
+    result = run("--check", "--lef", os.path.join(CASES, "core_site.lef"))
+    assert result.returncode == 0, result.stderr
+
+
+# Check mode
+
+@pytest.mark.parametrize("changes, key", [
+    ({"rail_width_um": 0.45, "nwell_top_um": 4.2}, "rail_width_um"),
+    ({"psd_overhang_um": 0.0}, "psd_overhang_um"),
+    ({"vss_rail_y_um": None}, "vss_rail_y_um"),
+    ({"nokit_um": 1.0}, "nokit_um"),
+])
+def test_check_names_first_difference(kit_gds, tmp_path, changes, key):
+    with open(COMMITTED, encoding="utf-8") as handle:
+        template = json.load(handle)
+    for name, value in changes.items():
+        if value is None:
+            del template[name]
+        else:
+            template[name] = value
+    stale = tmp_path / "single.json"
+    stale.write_text(json.dumps(template, indent=2), encoding="utf-8")
+
+    result = run("--check", "--out", str(stale))
+    assert result.returncode == 1, result.stderr
+    assert key in result.stderr
+    for other in changes:
+        if other != key:
+            assert other not in result.stderr
+
+
+@pytest.mark.parametrize("content", [None, "{\n  \"height_um\": 3.78,\n", "[3.78]\n"])
+def test_check_unreadable_committed(kit_gds, tmp_path, content):
+    committed = tmp_path / "single.json"
+    if content is not None:
+        committed.write_text(content, encoding="utf-8")
+    refused(run("--check", "--out", str(committed)), str(committed))
+
+
+# Unreadable inputs
+
+def test_missing_gds(tmp_path):
+    gds = str(tmp_path / "nokit.gds")
+    out = measured_out(tmp_path)
+    refused(run("--gds", gds, "--out", out), gds, "not found")
+    assert not os.path.exists(out)
+
+
+def test_garbled_gds(tmp_path):
+    gds = os.path.join(CASES, "garbled.gds")
+    out = measured_out(tmp_path)
+    refused(run("--gds", gds, "--out", out), gds, "cannot read GDS")
+    assert not os.path.exists(out)
+
+
+def test_gds_without_cell(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    other = layout.create_cell("nokit_cell")
+    other.shapes(layout.layer(*BOUNDARY)).insert(db.Box(0, 0, 1440, 3780))
+    gds = str(tmp_path / "other.gds")
+    layout.write(gds)
+
+    out = measured_out(tmp_path)
+    refused(run("--gds", gds, "--out", out), gds, "cell %s not found" % CELL)
+    assert not os.path.exists(out)
+
+
+def test_kit_gds_without_named_cell(kit_gds, tmp_path):
+    refused(run("--cell", "nokit_inv_1", "--out", measured_out(tmp_path)), "cell nokit_inv_1 not found")
+
+
+def test_no_pdk_root(tmp_path):
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    refused(run("--out", measured_out(tmp_path), env=env), "PDK_ROOT")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("nokit.lef", ["nokit.lef", "not found"]),
+    ("no_site.lef", ["missing: SITE CoreSite", "no_site.lef"]),
+    ("tall_site.lef", ["height 3920 nm differs from the cell height 3780 nm"]),
+    ("wide_site.lef", ["not a whole number of 500 nm sites"]),
+])
+def test_bad_site(kit_gds, tmp_path, case, words):
+    out = measured_out(tmp_path)
+    refused(run("--lef", os.path.join(CASES, case), "--out", out), *words)
+    assert not os.path.exists(out)
+
+
+# Damaged copies of the kit cell
+
+@pytest.mark.parametrize("pin, net", [(VSS_PIN, "VSS"), (VDD_PIN, "VDD")])
+def test_rail_removed(kit_gds, tmp_path, pin, net):
+    gds = damaged(kit_gds, tmp_path, remove(METAL1_PIN, pin))
+    out = measured_out(tmp_path)
+    refused(run("--gds", gds, "--out", out), "missing: %s rail" % net, "Metal1 pin 8/2")
+    assert not os.path.exists(out)
+
+
+@pytest.mark.parametrize("pin, net", [(VSS_PIN, "VSS"), (VDD_PIN, "VDD")])
+def test_rail_not_drawn(kit_gds, tmp_path, pin, net):
+    gds = damaged(kit_gds, tmp_path, remove_containing(METAL1, pin))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "%s rail pin" % net, "not covered by Metal1 8/0")
+
+
+def test_rail_label_removed(kit_gds, tmp_path):
+    def edit(layout, cell):
+        shapes = cell.shapes(layout.layer(*METAL1_TEXT))
+        found = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == "VSS"]
+        assert len(found) == 1
+        shapes.erase(found[0])
+
+    gds = damaged(kit_gds, tmp_path, edit)
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "VSS rail pin", "labels none")
+
+
+def test_rail_not_rectangle(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, add(METAL1_PIN, db.Box(0, 200, 300, 300)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "VSS rail", "not a rectangle")
+
+
+@pytest.mark.parametrize("old, new", [
+    (VSS_PIN, db.Box(0, -240, 1440, 240)),
+    (VDD_PIN, db.Box(0, 3540, 1440, 4020)),
+])
+def test_rail_widths_differ(kit_gds, tmp_path, old, new):
+    gds = damaged(kit_gds, tmp_path, remove(METAL1_PIN, old), add(METAL1_PIN, new), add(METAL1, new))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "rail width differs", "VSS", "VDD")
+
+
+def test_tie_removed(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(ACTIV, db.Box(0, -150, 1440, 150)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "missing: VSS tie", "Activ 1/0")
+
+
+def test_tie_short_of_cell_edge(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(ACTIV, db.Box(0, 3630, 1440, 3930)), add(ACTIV, db.Box(0, 3630, 1435, 3930)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "missing: VDD tie")
+
+
+@pytest.mark.parametrize("old, new", [
+    (db.Box(0, -150, 1440, 150), db.Box(0, -160, 1440, 160)),
+    (db.Box(0, 3630, 1440, 3930), db.Box(0, 3620, 1440, 3940)),
+])
+def test_tie_widths_differ(kit_gds, tmp_path, old, new):
+    gds = damaged(kit_gds, tmp_path, remove(ACTIV, old), add(ACTIV, new))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "tie width differs")
+
+
+def test_tie_contacts_uneven(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(CONT, db.Box(640, -80, 800, 80)), add(CONT, db.Box(600, -80, 760, 80)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "VSS tie contacts are not evenly spaced")
+
+
+def test_tie_contacts_differ_between_rails(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(CONT, db.Box(160, 3700, 320, 3860)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "tie contact offset differs", "VSS 240", "VDD 720")
+
+
+def test_single_tie_contact(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(CONT, db.Box(640, -80, 800, 80)), remove(CONT, db.Box(1120, -80, 1280, 80)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "VSS tie has 1 contacts")
+
+
+def test_tie_contact_off_rail_centre(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(CONT, db.Box(640, -80, 800, 80)), add(CONT, db.Box(640, -70, 800, 90)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "not centred on the rail")
+
+
+def test_tie_contact_not_square(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(CONT, db.Box(640, -80, 800, 80)), add(CONT, db.Box(640, -80, 810, 80)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "is not a square")
+
+
+@pytest.mark.parametrize("new", [db.Box(-240, 1750, 1685, 4170), db.Box(-245, 1750, 1680, 4170)])
+def test_nwell_overhang_differs(kit_gds, tmp_path, new):
+    gds = damaged(kit_gds, tmp_path, remove(NWELL, db.Box(-240, 1750, 1680, 4170)), add(NWELL, new))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "NWell overhang differs")
+
+
+def test_nwell_removed(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(NWELL, db.Box(-240, 1750, 1680, 4170)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "missing: NWell under the VDD tie")
+
+
+def test_psd_over_pmos_split(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(PSD, db.Box(-70, 1760, 1510, 3600)),
+                  add(PSD, db.Box(-70, 1760, 1510, 2600)), add(PSD, db.Box(-70, 2700, 1510, 3600)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "ambiguous", "pSD over the PMOS")
+
+
+def test_psd_over_tie_removed(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(PSD, db.Box(-70, -180, 1510, 180)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "missing: pSD over the VSS tie")
+
+
+@pytest.mark.parametrize("old, new", [
+    (db.Box(-70, -180, 1510, 180), db.Box(-70, -180, 1515, 180)),
+    (db.Box(-70, 1760, 1510, 3600), db.Box(-75, 1760, 1510, 3600)),
+])
+def test_psd_overhang_differs(kit_gds, tmp_path, old, new):
+    gds = damaged(kit_gds, tmp_path, remove(PSD, old), add(PSD, new))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "pSD overhang differs")
+
+
+def test_boundary_removed(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(BOUNDARY, db.Box(0, 0, 1440, 3780)))
+    refused(run("--gds", gds, "--out", measured_out(tmp_path)), "missing: cell boundary", "prBoundary 189/4")
