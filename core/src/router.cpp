@@ -384,43 +384,46 @@ static bool route_net(Cell &cell, int net, std::string &why) {
         lay_access(cell.terminals[terms[k]].access[a]);
         joined[k] = true;
     }
-    if (terms.size() == 1) {
-        auto &acc = cell.terminals[terms[0]].access;
-        bool laid = false;
-        for (auto &a : acc)
-            if (is_pin && access_ok(a)) {
-                lay_access(a);
-                laid = true;
-                break;
-            }
-        if (is_pin && !laid) {
-            why = "its only terminal has no free access node";
-            return false;
-        }
-    }
-
     if (!is_pin) {
         fill_notches(cell, net);
         return true;
     }
 
-    // pin: the cheapest Metal1 node from the tree where a pin pad fits
+    // pin: the cheapest Metal1 node from the tree, or from any access node of the net, where a pin pad fits
     std::map<int, int> sources;
     for (int i : tree) sources[i] = -1;
+    for (size_t k = 0; k < terms.size(); ++k) {
+        auto &acc = cell.terminals[terms[k]].access;
+        for (size_t a = 0; a < acc.size(); ++a) {
+            int kind, c, r;
+            node_of(acc[a].node, kind, c, r);
+            int i = search.index(Search::layer_index(kind), c, r);
+            if (!sources.count(i) && access_ok(acc[a])) sources[i] = static_cast<int>(k * 1000 + a);
+        }
+    }
     auto pin_shapes = [&](int i) {
         State s = search.state(i);
         return std::vector<Shape>{{BOSK_LAYER_METAL1, Rect::centred(column_x(s.column), row_y(s.row), pin_width, pin_height), net, Tag::pin, -1}};
     };
+    // the pin row between the strips first, where the block router reaches pins best
+    bool pin_row_only = true;
     auto is_pin_node = [&](int i) {
         State s = search.state(i);
         if (s.layer != 1 || s.row < 2 || s.row > rules::rows - 3) return false;
+        if (pin_row_only && s.row != cell.pin_row()) return false;
         return conflict(cell, pin_shapes(i), net).empty();
     };
     auto result = search.run(sources, is_pin_node, [](int) { return 0L; });
     if (!result.found) {
+        pin_row_only = false;
+        result = search.run(sources, is_pin_node, [](int) { return 0L; });
+    }
+    if (!result.found) {
         why = "no Metal1 node near it can hold a pin";
         return false;
     }
+    int first = result.path.front();
+    if (sources[first] >= 0) lay_access(cell.terminals[terms[sources[first] / 1000]].access[sources[first] % 1000]);
     for (size_t p = 1; p < result.path.size(); ++p) commit(cell, search.move_shapes(result.path[p - 1], result.path[p]), net);
     commit(cell, pin_shapes(result.target), net);
     fill_notches(cell, net);

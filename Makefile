@@ -1,0 +1,55 @@
+# BOSK: build the library and sign it off (make), or build the core and run the tests (make test)
+
+CELLS := TINV_X1
+PYTHON_EXE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+KLAYOUT ?= klayout
+JOBS ?= $(shell nproc)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+CORE := build/core/libbosk.so
+CORE_SOURCES := $(wildcard core/src/*.cpp core/src/*.hpp core/src/*.inc core/include/bosk/*.h) core/CMakeLists.txt
+
+.PHONY: all core cells lef views signoff test venv clean
+
+all: signoff
+
+core: $(CORE)
+
+$(CORE): $(CORE_SOURCES)
+	cmake -S core -B build/core -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build build/core -j $(JOBS)
+
+cells: $(GDS)
+
+# the recipe path repeats the stem, which a plain pattern rule substitutes only once
+.SECONDEXPANSION:
+build/gds/%.gds: cells/$$*/$$*.py $(CORE) $(wildcard pcells/bosk/*.py) templates/single.json tools/draw_cell.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -rd cell=$* -rd out=$@ -r tools/draw_cell.py
+
+lef: build/lef/bosk.lef
+
+build/lef/bosk.lef: $(GDS) $(CELLS:%=cells/%/pins.json) tools/write_lef.py
+	@mkdir -p build/lef
+	$(PYTHON_EXE) tools/write_lef.py $(CELLS:%=--gds build/gds/%.gds) $(CELLS:%=--pins cells/%/pins.json) --out $@
+
+# Copy the built views over the committed ones after a change that moves them
+views: lef
+	cp build/lef/bosk.lef lef/bosk.lef
+
+signoff: cells lef
+	signoff run signoff/bosk.toml
+
+$(PY):
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet pytest
+
+venv: $(PY)
+
+test: $(CORE) $(PY)
+	$(PY) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "pcells"))
+
+from bosk import core, template  # noqa: E402
+
+
+@pytest.fixture(scope="session")
+def tmpl():
+    return template.load()
+
+
+def make_cell(name, devices, pins, tmpl):
+    cell = core.Cell(name, tmpl)
+    for device in devices:
+        cell.add_device(*device)
+    for pin in pins:
+        cell.add_pin(pin)
+    return cell
+
+
+def recipe(name):
+    import importlib.util
+
+    path = ROOT / "cells" / name / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,0 +1,114 @@
+"""Bad input gives a clear error and no layout."""
+
+import json
+
+import pytest
+
+from conftest import ROOT, make_cell
+from bosk import core, draw, primitives, template
+from bosk.params import ParameterError, count, length_nm
+
+NMOS, PMOS = core.NMOS, core.PMOS
+INV = [(NMOS, "n", "Y", "A", "VSS", 740, 130), (PMOS, "p", "Y", "A", "VDD", 1120, 130)]
+
+
+def test_length_strings_in_kit_form():
+    assert length_nm("w", "0.74u") == 740
+    assert length_nm("w", "740n") == 740
+    assert length_nm("w", "0.74") == 740
+
+
+@pytest.mark.parametrize("text", ["0.7x4u", "abc", "", "0.74 um x", "-0.74u", "0.741u", "0u"])
+def test_garbled_or_bad_width_names_the_parameter(text):
+    with pytest.raises(ParameterError, match="parameter wn"):
+        primitives.Sizes(wn=text)
+
+
+def test_width_given_as_number_is_refused():
+    with pytest.raises(ParameterError, match="parameter w:"):
+        length_nm("w", 0.74)
+
+
+@pytest.mark.parametrize("text", ["0", "5", "x"])
+def test_stack_out_of_range_names_the_parameter(text):
+    with pytest.raises(ParameterError, match="parameter stack"):
+        count("stack", text, 1, 4)
+
+
+def test_stack_limits_are_accepted():
+    assert count("stack", "1", 1, 4) == 1
+    assert count("stack", "4", 1, 4) == 4
+
+
+def test_negative_width_in_core(tmpl):
+    with pytest.raises(core.BoskError, match="device n w -740 nm") as info:
+        make_cell("BAD", [(NMOS, "n", "Y", "A", "VSS", -740, 130)], [], tmpl)
+    assert info.value.status == "argument"
+
+
+def test_width_just_past_each_limit(tmpl):
+    make_cell("LOW", [(NMOS, "n", "Y", "A", "VSS", 300, 130)], [], tmpl)
+    with pytest.raises(core.BoskError, match="finger width 295 nm"):
+        make_cell("LOW", [(NMOS, "n", "Y", "A", "VSS", 295, 130)], [], tmpl)
+    make_cell("HIGH", [(NMOS, "n", "Y", "A", "VSS", 870, 130)], [], tmpl)
+    with pytest.raises(core.BoskError, match="finger width 875 nm"):
+        make_cell("HIGH", [(NMOS, "n", "Y", "A", "VSS", 875, 130)], [], tmpl)
+
+
+def test_gate_length_below_gat_a(tmpl):
+    with pytest.raises(core.BoskError, match="device n l 125 nm"):
+        make_cell("SHORT", [(NMOS, "n", "Y", "A", "VSS", 740, 125)], [], tmpl)
+
+
+def test_unknown_device_type(tmpl):
+    with pytest.raises(core.BoskError, match="unknown type 7"):
+        make_cell("BAD", [(7, "n", "Y", "A", "VSS", 740, 130)], [], tmpl)
+
+
+def test_pin_on_unknown_net(tmpl):
+    with pytest.raises(core.BoskError, match="pin Q names no net"):
+        make_cell("BAD", INV, ["Q"], tmpl)
+
+
+def test_missing_template_file(tmp_path):
+    missing = tmp_path / "single.json"
+    with pytest.raises(core.BoskError, match=f"template file {missing} is missing"):
+        template.load(missing)
+
+
+def test_garbled_template_file(tmp_path):
+    garbled = tmp_path / "single.json"
+    garbled.write_text("{ height_um: ")
+    with pytest.raises(core.BoskError, match="cannot be read"):
+        template.load(garbled)
+
+
+def test_template_without_a_key(tmp_path):
+    data = json.loads((ROOT / "templates" / "single.json").read_text())
+    del data["rail_width_um"]
+    path = tmp_path / "single.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(core.BoskError, match="has no rail_width_um"):
+        template.load(path)
+
+
+def test_failed_cell_writes_no_gds(tmp_path):
+    target = tmp_path / "BAD.gds"
+    with pytest.raises(core.BoskError):
+        draw.write_gds(target, "BAD", [(NMOS, "n", "Y", "A", "VSS", -740, 130)], [])
+    assert not target.exists()
+
+
+def test_unknown_rule_name():
+    assert core.rule("Gat_b") == 180
+    with pytest.raises(core.BoskError, match="no rule named Gat_z"):
+        core.rule("Gat_z")
+
+
+def test_no_layout_before_routing(tmpl):
+    cell = make_cell("INV", INV, ["A", "Y"], tmpl)
+    with pytest.raises(core.BoskError, match="not placed"):
+        cell.info()
+    cell.place()
+    with pytest.raises(core.BoskError, match="has no layout"):
+        cell.shapes()
