@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CORE := build/core/libbosk.so
 CORE_SOURCES := $(wildcard core/src/*.cpp core/src/*.hpp core/src/*.inc core/include/bosk/*.h) core/CMakeLists.txt
 
-.PHONY: all core cells lef views signoff test venv clean
+.PHONY: all core cells lef views signoff test test-router venv clean
 
 all: signoff
 
@@ -50,6 +50,10 @@ venv: $(PY)
 
 test: $(CORE) $(PY)
 	$(PY) -m pytest -q tests
+
+# The router's legality tests alone, for the shared-node fault
+test-router: $(CORE) $(PY)
+	$(PY) -m pytest -q tests/test_router.py
 
 clean:
 	rm -rf build

@@ -126,10 +126,16 @@ static std::string conflict(const Cell &cell, const std::vector<Shape> &candidat
     return "";
 }
 
+// A node belongs to at most one net
+static bool owned_by_other(const Cell &cell, int net, long key) {
+    auto it = cell.owner.find(key);
+    return it != cell.owner.end() && it->second != net;
+}
+
 std::string node_refusal(const Cell &cell, int net, int kind, int column, int row) {
     if (column < 0 || column >= cell.columns || row < 0 || row >= rules::rows) return "node is outside the cell";
-    auto it = cell.owner.find(node_key(kind, column, row));
-    if (it != cell.owner.end() && it->second != net) return "node is owned by net " + cell.net_names[it->second];
+    long key = node_key(kind, column, row);
+    if (owned_by_other(cell, net, key)) return "node is owned by net " + cell.net_names[cell.owner.at(key)];
     return conflict(cell, node_shapes(kind, column, row, net), net);
 }
 
@@ -152,10 +158,7 @@ public:
     static int kind(int layer) { return layer == 0 ? BOSK_NODE_POLY : layer == 1 ? BOSK_NODE_METAL1 : BOSK_NODE_METAL2; }
     static int layer_index(int kind) { return kind == BOSK_NODE_POLY ? 0 : kind == BOSK_NODE_METAL1 ? 1 : 2; }
 
-    bool owned_by_other(long key) const {
-        auto it = cell_.owner.find(key);
-        return it != cell_.owner.end() && it->second != net_;
-    }
+    bool owned_by_other(long key) const { return bosk::owned_by_other(cell_, net_, key); }
 
     // shapes laid by moving from a to b
     std::vector<Shape> move_shapes(int a, int b) const {

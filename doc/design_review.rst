@@ -1,0 +1,208 @@
+Design review findings
+======================
+
+The BOSK plan was reviewed once before any design work. The plan's own
+account of the findings is in *Design review of the BOSK plan*, beside
+*BOSK architecture*. This is the project's table of the same findings, with
+the test or run that covers each one.
+
+The first build covers the core, the PCells ``inv``, ``clkinv`` and
+``tristack``, and the cell TINV_X1 through layout, LVS and LEF sign-off.
+Where a finding's test comes with a later part, the table names the row of
+``signoff/pending`` that holds it until that part is built. The table says
+what covers a finding, not whether it passed. Results are in the sign-off
+report.
+
+Findings of the first review
+----------------------------
+
+Severity is as the review gave it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first race bench moved D while the clock crossed 50%. The kit's
+       own sg13g2_dfrbp_1 needs +64 ps (tt) and +91 ps (ss) of hold at a
+       2.5074 ns clock, so that bench measured hold time rather than
+       race-through, and a cell could pass it only by slowing D.
+     - serious
+     - Two DFF_TGMS_X1 in series share one slow clock edge, and the second
+       must capture the first's old value. The kit's dfrbp_1 pair runs in
+       the same bench.
+     - Spec rows race_tgms and race_tgms_clock, with the kit pair in the
+       same bench, and the fault with the shrunk clock-bar inverter, which
+       must fail race_tgms. Pending as ``bosk:spec:race_tgms``,
+       ``bosk:spec:race_tgms_clock``, ``plan:cell:DFF_TGMS_X1`` and
+       ``plan:fault:tgms_clock_bar_shrunk``.
+   * - R2
+     - The race clock was given as a transition with no thresholds. A
+       2.5074 ns ramp from rail to rail is only 1.504 ns from 20% to 80%,
+       which is 40% faster than the largest point of the Liberty table.
+     - serious
+     - The clock is a 4.179 ns ramp from rail to rail, and the bench prints
+       the 20% to 80% time measured at the cell pin.
+     - Spec row race_tgms_clock (at least 2.5074 ns). Pending as
+       ``bosk:spec:race_tgms_clock``.
+   * - R3
+     - OpenROAD's pdngen draws follow-pins for every row with VDD on top of
+       an R0 row. Once DoubleSite rows are added, VDD and VSS rails fall on
+       the same track at y = 7.56 um and at every odd multiple of it.
+     - serious
+     - The block has its own PDN script, which draws follow-pins from
+       CoreSite rows only. The block places a double-height cell on the
+       mirrored DoubleSite row at 7.56 um, so that case is routed on every
+       run.
+     - The ``routed`` check, which runs DRC and LVS on the routed GDS.
+       Pending as ``bosk:routed``, ``plan:block:pdn`` and
+       ``plan:cell:EBUF_X8`` (the first double-height cell).
+   * - R4
+     - A grid node owned by one net can still break a spacing rule. A
+       strip-end contact sits 0.255 um from its gate, off the 0.48 um
+       columns, so Metal1 on the next node is 0.065 to 0.095 um from it. A
+       node one row from a rail is 0.12 um from the rail (M1.b 0.18,
+       M1.e 0.22). Two 0.30 um poly contact pads on adjacent 0.42 um rows
+       are 0.12 um apart (Gat.b 0.18).
+     - serious
+     - The router keeps the shape of every emitted object with its net and
+       refuses any step whose shape breaks a spacing of the rule table
+       against another net. A transmission gate's N and P gates sit on
+       different columns.
+     - ``tests/test_router.py``: a foreign net offered a node beside a
+       strip-end contact, beside a rail and beside a poly contact pad is
+       refused, and two nets on one node are refused. The ``drc`` check of
+       ``signoff run`` on every built cell.
+   * - R5
+     - The 60-minute CI was used up by characterisation, the block and
+       sign-off before install, build or tests had run. The counted
+       transients came to about 24,000, and at 0.30 s for a short
+       flip-flop transient the constraint searches alone took about
+       84 CPU-minutes.
+     - serious
+     - Budgets for every stage that add up to 50 minutes on two cores, a
+       transient count for each cell, constraint searches seeded from the
+       neighbouring grid point with a fixed number of secant steps, both
+       output edges from one transient, and the block routed on the
+       committed Liberty beside characterisation.
+     - A CI run on two cores (``taskset -c 0,1``) that prints the time of
+       each stage, and a test that fails when a cell's transient count
+       passes its budget. Pending as ``plan:budget:ci_two_cores`` and
+       ``plan:char:transient_budget``.
+   * - R6
+     - A latch or flip-flop with one set of inputs can hold either value. A
+       DC run that sets only the inputs measures whichever state the solver
+       lands in, and the worse one can be missed.
+     - serious
+     - A leakage state is the inputs together with the stored value. The
+       value is written by a clock sequence before the DC run, and the
+       Liberty ``when`` names both.
+     - A characterisation test in which the worse state is the second one
+       written, and the three leakage states of the ``arcs`` check. Both
+       come with characterisation and the first latch, pending as
+       ``bosk:arcs``, ``bosk:spec:leakage_*`` and
+       ``plan:cell:DLAT_C2MOS_X1``.
+   * - R7
+     - Generators wrote straight into the committed view folders. A
+       ``[[rebuilt]]`` entry then compared a file with itself or found
+       nothing, and a fault planted in a hand-written model never reached
+       the Verilog that sign-off reads.
+     - serious
+     - Generators write into ``build/``, sign-off reads the built copies,
+       and ``[[rebuilt]]`` pairs each committed view with its built copy.
+       Each fault's build remakes what its patch touches.
+     - The ``rebuilt`` check, which has one entry now, for LEF
+       (``lef/bosk.lef`` against ``build/lef/bosk.lef``). The ``faults``
+       check with the router fault entry ``router_shared_node``, which must
+       fail ``lvs``. The entries for Liberty and Verilog and the other
+       faults are pending as ``bosk:liberty``,
+       ``plan:fault:ebuf_enable_sense``, ``plan:fault:liberty_three_state``,
+       ``plan:fault:mux2_swapped_inputs`` and
+       ``plan:fault:tgms_clock_bar_shrunk``.
+   * - R8
+     - A0 and A1 of a transmission-gate mux and D of a transmission-gate
+       flip-flop sat on transmission-gate diffusion. A0's capacitance
+       changes by about three times with S, and one Liberty value can hold
+       only one of the states within the factor of 1.35 that the ``arcs``
+       check allows. A mux made of transmission gates and one output
+       inverter also inverts.
+     - serious
+     - An input inverter ahead of every transmission-gate data input (A0,
+       A1, D and SI), which also gives X = S ? A1 : A0.
+     - A bench that measures A0's capacitance with S at 0 and at 1, and the
+       ``arcs`` and ``logic`` checks on the mux and the flip-flop. Pending
+       as ``plan:bench:mux2_input_capacitance``, ``plan:cell:MUX2_X1``,
+       ``plan:cell:DFF_TGMS_X1``, ``plan:fault:mux2_swapped_inputs`` and
+       ``bosk:arcs``.
+   * - R9
+     - CI ran the block after the central cells only, but the block uses
+       every row cell, and no cell's GDS is committed.
+     - serious
+     - Every layout, LEF and extraction comes first, which takes seconds,
+       and then the block runs beside characterisation.
+     - The order of ``make``, which the two-core CI run prints stage by
+       stage, and the ``routed`` check. Pending as
+       ``plan:budget:ci_two_cores`` and ``bosk:routed``.
+   * - R10
+     - The 0.42 um router grid forces Metal2 into transmission-gate
+       latches. The review expected D and the master's internal node to
+       cross a strap with one free track left, while the kit's dfrbp_1
+       uses no Metal2.
+     - serious
+     - DFF_TGMS_X1 is sketched on the grid before ``place`` is final. Each
+       cell reports its columns and Metal2 wires, and a test fails above
+       the recorded count.
+     - The stick diagram *DFF_TGMS_X1 stick diagram*
+       (``doc/stick_dff_tgms_x1.rst``), and ``tests/test_cell_counts.py``,
+       which fails when a cell needs more columns or Metal2 wires than
+       recorded. DFF_TGMS_X1's own count is pending as
+       ``plan:cell:DFF_TGMS_X1``.
+   * - r1
+     - A plain TINV_X1 has about half the output width of the kit's
+       einvn_2, so it could meet the 70% leakage row with no low-leakage
+       measure at all.
+     - minor
+     - The leakage bench prints each ``_LL`` cell's ratio to its own plain
+       cell beside the ratio to the kit cell.
+     - The leakage bench's printout for every ``_LL`` cell. Pending as
+       ``bosk:spec:leakage_*``.
+   * - r2
+     - The fixed 0.255 um end-contact offset is illegal at L = 0.20
+       (0.075 um to the gate). Series gates on adjacent columns are legal
+       only up to L = 0.30, and a strip break with end gates two columns
+       apart leaves 0.15 um of Activ space.
+     - minor
+     - The offset is L/2 + 0.11 + 0.08. A longer gate takes a free column,
+       and a break puts its end gates three columns apart.
+     - ``tests/test_rules_geometry.py``, which checks the end-contact
+       offset at L = 0.13 and 0.20, series gates on adjacent columns at
+       L = 0.30 and a free column at L = 0.305, and the column rules in
+       ``core/src/symbolic.cpp``.
+   * - r3
+     - The plan said the block routes Metal1 on 0.42 um. The platform lays
+       Metal1 tracks on 0.48 um and routes from Metal2, and a 0.16 um wire
+       cannot enclose a Via1.
+     - minor
+     - Signal pins are Metal1 shapes of at least 0.21 x 0.29 um, and pin
+       access is tested in the block.
+     - Pin access in the block, by the ``routed`` check. Pending as
+       ``bosk:routed``.
+
+The sketch of DFF_TGMS_X1 that R10 asks for places the cell differently from
+the case the review described. The input inverter shares its output
+diffusion with the master transmission gate, so D and the master's input
+stay on Metal1 and poly. The nets that need Metal2 in the sketch are the two
+local clocks, one wire each, because each has gates on both sides of several
+Metal1 straps. The sketch comes to 27 columns and two Metal2 wires. It has
+not been drawn, extracted or simulated, so the recorded count for
+DFF_TGMS_X1 is set when the cell is built.
+
+Cases from the second review
+----------------------------
+
+The cases are entered here with their study.

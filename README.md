@@ -1,0 +1,53 @@
+# BOSK
+
+BOSK is a cell library for IHP SG13G2 of transmission-gate and clocked tri-state cells: muxes, tri-state drivers,
+C2MOS latches and master-slave flip-flops. Each cell is a recipe of five primitive device groups (`tgate`,
+`clkinv`, `tristack`, `inv`, `keeper`). A C++17 core places the devices on a symbolic grid of 0.48 um gate columns
+and 0.42 um rows, routes the nets on GatPoly, Metal1 and Metal2, and returns polygons on the kit's layers. A KLayout
+PCell library named `BOSK` drives the core through its C API and writes the GDS. The cells are single-height
+(3.78 um, CoreSite) and abut the kit's sg13g2_stdcell cells.
+
+## Quick start
+
+| command | what it does |
+|---|---|
+| `make` | builds the core, draws every cell, writes the LEF and runs `signoff run signoff/bosk.toml` |
+| `make test` | builds the core and runs the pytest suite |
+
+Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is
+on the open-items list `signoff/pending`, which also holds every cell, bench and fault of the plan that is not
+built yet.
+
+## Tools
+
+The project needs these tools on the path, as the `chip` machine provides them: `signoff` (the sign-off command),
+KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, ngspice, Icarus Verilog, CMake and g++, and the
+ihp-sg13g2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and the Python test packages and then runs
+`make test` and `make`.
+
+## Cells
+
+| cell | function | sites | area (um2) | kit cell | kit area (um2) |
+|---|---|---|---|---|---|
+| TINV_X1 | Z = !A while EN is high, else high impedance | 7 | 12.70 | sg13g2_einvn_2 | 16.33 |
+
+The figures come from `make` and are reported in `doc/first_figures.rst`.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `core/` | C++ core (CMake), C API in `core/include/bosk/bosk.h`, generated rule table |
+| `pcells/bosk/` | KLayout PCell library and ctypes binding |
+| `templates/` | single-height template measured from the kit |
+| `cells/NAME/` | recipe, CDL written by hand, Verilog model, pin directions |
+| `lef/` | committed LEF, equal to the one `make` builds |
+| `signoff/` | sign-off configuration, locked specification, open items |
+| `tests/` | pytest suite; `cases/` our inputs, `faults/` planted test bugs |
+| `tools/` | generators |
+| `benches/study/` | short ngspice studies behind the design review |
+| `doc/` | design review, stick diagram, budgets, reports |
+
+After a change that moves a committed view, `make views` copies the built LEF over `lef/bosk.lef`.
+The rule table is regenerated with `python3 tools/gen_rules.py` and the template with
+`$PYTHON_EXE templates/measure_kit.py`.
