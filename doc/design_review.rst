@@ -85,8 +85,9 @@ Severity is as the review gave it.
        flip-flop transient the constraint searches alone took about
        84 CPU-minutes.
      - serious
-     - Budgets for every stage that add up to 50 minutes on two cores, a
-       transient count for each cell, constraint searches seeded from the
+     - Budgets for every stage that add up to 50 minutes on two cores
+       (the plan's table added up to 60, second review case 3, and
+       ``doc/budgets.rst`` mends it), a transient count for each cell, constraint searches seeded from the
        neighbouring grid point with a fixed number of secant steps, both
        output edges from one transient, and the block routed on the
        committed Liberty beside characterisation.
@@ -158,7 +159,7 @@ Severity is as the review gave it.
        cell reports its columns and Metal2 wires, and a test fails above
        the recorded count.
      - The stick diagram *DFF_TGMS_X1 stick diagram*
-       (``doc/stick_dff_tgms_x1.rst``), and ``tests/test_cell_counts.py``,
+       (``doc/stick_dff_tgms_x1.rst``), and ``tests/test_cells.py``,
        which fails when a cell needs more columns or Metal2 wires than
        recorded. DFF_TGMS_X1's own count is pending as
        ``plan:cell:DFF_TGMS_X1``.
@@ -182,7 +183,7 @@ Severity is as the review gave it.
      - ``tests/test_rules_geometry.py``, which checks the end-contact
        offset at L = 0.13 and 0.20, series gates on adjacent columns at
        L = 0.30 and a free column at L = 0.305, and the column rules in
-       ``core/src/symbolic.cpp``.
+       ``core/src/rules.hpp`` that ``core/src/place.cpp`` applies.
    * - r3
      - The plan said the block routes Metal1 on 0.42 um. The platform lays
        Metal1 tracks on 0.48 um and routes from Metal2, and a 0.16 um wire
@@ -190,8 +191,9 @@ Severity is as the review gave it.
      - minor
      - Signal pins are Metal1 shapes of at least 0.21 x 0.29 um, and pin
        access is tested in the block.
-     - Pin access in the block, by the ``routed`` check. Pending as
-       ``bosk:routed``.
+     - ``tests/test_cells.py``, which checks every pin shape against
+       0.21 x 0.29 um and the Metal1 area rule, and pin access in the
+       block by the ``routed`` check, pending as ``bosk:routed``.
 
 The sketch of DFF_TGMS_X1 that R10 asks for places the cell differently from
 the case the review described. The input inverter shares its output
@@ -205,4 +207,54 @@ DFF_TGMS_X1 is set when the cell is built.
 Cases from the second review
 ----------------------------
 
-The cases are entered here with their study.
+A second review of the plan raised four cases. We ran the shortest simulation
+that shows each one, at tt on schematics, and the study is in
+``doc/second_review_study.rst``. Every case holds for the plan. The rule that
+each case sets is written into ``doc/benches.rst`` or ``doc/budgets.rst``, and
+a part that is not built yet keeps its case as a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 27 28
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The race bench judges only the shared rising edge. On the equally
+       slow falling edge the second flip-flop's master opens while its slave
+       still conducts, so the new value can reach Q half a cycle early. In
+       the study no edge moved Q at tt, but with a long clock-bar inverter
+       the slave storage node moved up to 35% of VDD on the falling edge and
+       at most 2.5% on the rising edge.
+     - The race bench runs through both slow edges for old values 0 and 1
+       and reports the largest excursion of the second Q over the whole
+       period.
+     - ``plan:bench:race`` until the race bench and DFF_TGMS_X1 are built.
+   * - 2
+     - A disabled tri-state cell was measured with Z floating. The study
+       read 33 pA floating against 56 pA with Z driven for TINV_X1, and a
+       variant with long inner data devices read 52% of einvn_2 floating
+       against 191% driven.
+     - Each disabled state is measured with Z forced to 0 and to VDD, for
+       our cell and the kit cell, counting current through Z, and the worst
+       is taken.
+     - ``plan:bench:leakage`` until the leakage bench and TINV_X1_LL are
+       built.
+   * - 3
+     - The budgets add up to 60 minutes against the 50 they promise, since
+       characterisation and the block flow need 30 minutes of wall time on
+       two cores.
+     - Characterisation and the block flow share 40 CPU-minutes, and the
+       stages add up to 50 minutes.
+     - ``doc/budgets.rst``, with this issue's stages timed on two cores;
+       ``plan:budget:ci_two_cores`` for the stages not built yet.
+   * - 4
+     - One minimum tD-Q over both data edges can pass a cell whose slower
+       edge is slower than the kit's. The kit's dfrbp_1 differs by 33 ps
+       (9%) between rising and falling data at one point.
+     - The minimum is taken over the offset for each data edge, each is
+       divided by the kit cell's figure for the same edge, and the larger
+       ratio is reported.
+     - ``plan:bench:tdq`` until the tdq bench and the latches are built.

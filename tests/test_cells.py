@@ -7,6 +7,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT, make_cell, recipe
+from bosk import core
 
 COUNTS = json.loads((ROOT / "cells" / "counts.json").read_text())
 
@@ -53,3 +54,17 @@ def test_draw_driver_fails_without_recipe(tmp_path):
     assert result.returncode != 0
     assert "no recipe" in result.stderr + result.stdout
     assert not (tmp_path / "x.gds").exists()
+
+
+@pytest.mark.parametrize("name", sorted(COUNTS))
+def test_signal_pins_land_a_via(name, tmpl):
+    # design review r3: a pin holds a Via1 with its endcap enclosure, and meets M1.d on its own
+    r = recipe(name)
+    cell = make_cell(r.NAME, r.devices(), r.PINS, tmpl)
+    cell.generate()
+    pins = [s for s in cell.shapes() if s.layer == core.LAYER_METAL1_PIN and s.net.decode() in r.PINS]
+    assert sorted(s.net.decode() for s in pins) == sorted(r.PINS)
+    for s in pins:
+        width, height = sorted((s.x1 - s.x0, s.y1 - s.y0))
+        assert width >= 210 and height >= 290
+        assert width * height >= core.rule("M1_d")

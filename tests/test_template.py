@@ -173,7 +173,7 @@ def test_missing_gds(tmp_path):
 
 
 def test_garbled_gds(tmp_path):
-    gds = os.path.join(CASES, "garbled.gds")
+    gds = os.path.join(CASES, "garbled_stream.txt")
     out = measured_out(tmp_path)
     refused(run("--gds", gds, "--out", out), gds, "cannot read GDS")
     assert not os.path.exists(out)

@@ -1,0 +1,43 @@
+Budgets
+=======
+
+CI must end within 60 minutes on a two-core machine. The plan asks for 50, and
+its own stage budgets added up to 60 (second review case 3): characterisation
+at 50 CPU-minutes and the block flow at 10 share two cores and need at least
+30 minutes of wall time. We give those two stages 40 CPU-minutes together, so
+that the stages add up to 50 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - budget
+   * - install, core build and pytest
+     - 7 min wall
+   * - all layouts, LEF and extraction
+     - 2 min wall
+   * - characterisation and block flow together
+     - 40 CPU-min, 20 min wall on two cores
+   * - Verilog and datasheets
+     - 1 min wall
+   * - ``signoff run`` with its faults
+     - 20 min wall
+   * - whole CI run
+     - 50 min wall
+
+The transient count of characterisation is set from the time of one transient
+measured on the first extracted flip-flop, when it is built.
+
+Measured
+--------
+
+These are the stage times that ``.ci/run`` printed for a clean clone of this
+commit under ``taskset -c 0,1 bash .ci/run`` with an empty HOME. Only the
+stages built so far are timed, and the open stages stand in
+``signoff/pending`` as ``plan:budget:ci_two_cores``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - time
