@@ -41,3 +41,11 @@ stages built so far are timed, and the open stages stand in
 
    * - stage
      - time
+   * - install
+     - 12 s
+   * - ``make test`` (core build and pytest)
+     - 36 s
+   * - ``make`` (layouts, LEF and ``signoff run`` with its faults)
+     - 47 s
+   * - whole run
+     - 95 s
