@@ -4,6 +4,7 @@
 // Nets that fail move to the front and all are routed again, for a fixed number of passes.
 #include <algorithm>
 #include <climits>
+#include <functional>
 #include <cmath>
 #include <queue>
 #include <set>
@@ -290,6 +291,74 @@ static void fill_notches(Cell &cell, int net) {
     }
 }
 
+static int64_t union_area(const std::vector<Rect> &rects) {
+    std::vector<int64_t> xs;
+    for (auto &r : rects) {
+        xs.push_back(r.x0);
+        xs.push_back(r.x1);
+    }
+    std::sort(xs.begin(), xs.end());
+    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+    int64_t area = 0;
+    for (size_t i = 0; i + 1 < xs.size(); ++i) {
+        std::vector<std::pair<int64_t, int64_t>> spans;
+        for (auto &r : rects)
+            if (r.x0 <= xs[i] && r.x1 >= xs[i + 1]) spans.push_back({r.y0, r.y1});
+        std::sort(spans.begin(), spans.end());
+        int64_t covered = 0, top = INT64_MIN;
+        for (auto &[y0, y1] : spans) {
+            if (y1 <= top) continue;
+            covered += y1 - std::max(y0, top);
+            top = y1;
+        }
+        area += covered * (xs[i + 1] - xs[i]);
+    }
+    return area;
+}
+
+// Grow each piece of Metal1 or Metal2 of a net that is below the layer's area rule, such as a via stack that
+// only passes between layers. A piece that cannot grow without crowding another net is left; the DRC reports it.
+static void fill_area(Cell &cell, int net) {
+    for (int layer : {BOSK_LAYER_METAL1, BOSK_LAYER_METAL2}) {
+        int64_t least = layer == BOSK_LAYER_METAL1 ? M1_d : Mn_d;
+        std::vector<Rect> mine;
+        for (auto *set : {&cell.fixed, &cell.routed})
+            for (const Shape &s : *set)
+                if (s.net == net && s.layer == layer) mine.push_back(s.rect);
+        std::vector<int> piece(mine.size());
+        for (size_t i = 0; i < mine.size(); ++i) piece[i] = static_cast<int>(i);
+        std::function<int(int)> root = [&](int i) { return piece[i] == i ? i : piece[i] = root(piece[i]); };
+        for (size_t i = 0; i < mine.size(); ++i)
+            for (size_t j = i + 1; j < mine.size(); ++j)
+                if (gap_squared(mine[i], mine[j]) == 0) piece[root(static_cast<int>(i))] = root(static_cast<int>(j));
+        std::map<int, std::vector<Rect>> pieces;
+        for (size_t i = 0; i < mine.size(); ++i) pieces[root(static_cast<int>(i))].push_back(mine[i]);
+        for (auto &[id, rects] : pieces) {
+            (void)id;
+            if (union_area(rects) >= least) continue;
+            Rect base = *std::max_element(rects.begin(), rects.end(), [](const Rect &a, const Rect &b) {
+                return a.width() * a.height() < b.width() * b.height();
+            });
+            const int64_t grow[6][4] = {{-1, 0, 1, 0}, {0, -1, 0, 1}, {-1, 0, 0, 0}, {0, 0, 1, 0}, {0, -1, 0, 0}, {0, 0, 0, 1}};
+            bool done = false;
+            for (auto &g : grow) {
+                for (int64_t step = grid; step <= 400 && !done; step += grid) {
+                    Rect r{base.x0 + g[0] * step, base.y0 + g[1] * step, base.x1 + g[2] * step, base.y1 + g[3] * step};
+                    Shape f{layer, r, net, Tag::wire, -1};
+                    if (!conflict(cell, {f}, net).empty()) break;
+                    std::vector<Rect> trial = rects;
+                    trial.push_back(r);
+                    if (union_area(trial) >= least) {
+                        cell.routed.push_back(f);
+                        done = true;
+                    }
+                }
+                if (done) break;
+            }
+        }
+    }
+}
+
 // Route one net; false when a terminal or the pin cannot be reached
 static bool route_net(Cell &cell, int net, std::string &why) {
     std::vector<int> terms;
@@ -389,6 +458,7 @@ static bool route_net(Cell &cell, int net, std::string &why) {
     }
     if (!is_pin) {
         fill_notches(cell, net);
+        fill_area(cell, net);
         return true;
     }
 
@@ -430,6 +500,7 @@ static bool route_net(Cell &cell, int net, std::string &why) {
     for (size_t p = 1; p < result.path.size(); ++p) commit(cell, search.move_shapes(result.path[p - 1], result.path[p]), net);
     commit(cell, pin_shapes(result.target), net);
     fill_notches(cell, net);
+    fill_area(cell, net);
     return true;
 }
 
