@@ -394,11 +394,12 @@ static bool route_net(Cell &cell, int net, std::string &why) {
         tree.insert(search.index(Search::layer_index(kind), c, r));
     };
 
-    for (size_t done = 1; done < terms.size(); ++done) {
+    // the tree's nodes, and the free access nodes of the chosen terminals, each coded as terminal * 1000 + access
+    auto sources_from = [&](bool joined_only) {
         std::map<int, int> sources;
         for (int i : tree) sources[i] = -1;
         for (size_t k = 0; k < terms.size(); ++k) {
-            if (!joined[k]) continue;
+            if (joined_only && !joined[k]) continue;
             auto &acc = cell.terminals[terms[k]].access;
             for (size_t a = 0; a < acc.size(); ++a) {
                 int kind, c, r;
@@ -407,6 +408,11 @@ static bool route_net(Cell &cell, int net, std::string &why) {
                 if (!sources.count(i) && access_ok(acc[a])) sources[i] = static_cast<int>(k * 1000 + a);
             }
         }
+        return sources;
+    };
+
+    for (size_t done = 1; done < terms.size(); ++done) {
+        std::map<int, int> sources = sources_from(true);
         std::map<int, std::pair<int, int>> targets;
         for (size_t k = 0; k < terms.size(); ++k) {
             if (joined[k]) continue;
@@ -448,9 +454,7 @@ static bool route_net(Cell &cell, int net, std::string &why) {
         for (size_t p = 1; p < result.path.size(); ++p) {
             auto s = search.move_shapes(result.path[p - 1], result.path[p]);
             commit(cell, s, net);
-            State st = search.state(result.path[p]);
             tree.insert(result.path[p]);
-            (void)st;
         }
         auto [k, a] = targets[result.target];
         lay_access(cell.terminals[terms[k]].access[a]);
@@ -463,17 +467,7 @@ static bool route_net(Cell &cell, int net, std::string &why) {
     }
 
     // pin: the cheapest Metal1 node from the tree, or from any access node of the net, where a pin pad fits
-    std::map<int, int> sources;
-    for (int i : tree) sources[i] = -1;
-    for (size_t k = 0; k < terms.size(); ++k) {
-        auto &acc = cell.terminals[terms[k]].access;
-        for (size_t a = 0; a < acc.size(); ++a) {
-            int kind, c, r;
-            node_of(acc[a].node, kind, c, r);
-            int i = search.index(Search::layer_index(kind), c, r);
-            if (!sources.count(i) && access_ok(acc[a])) sources[i] = static_cast<int>(k * 1000 + a);
-        }
-    }
+    std::map<int, int> sources = sources_from(false);
     auto pin_shapes = [&](int i) {
         State s = search.state(i);
         return std::vector<Shape>{{BOSK_LAYER_METAL1, Rect::centred(column_x(s.column), row_y(s.row), pin_width, pin_height), net, Tag::pin, -1}};

@@ -24,13 +24,6 @@ struct Segment {
     int64_t w = 0, l = 0;
 };
 
-struct PlacedGate {
-    int segment = -1;
-    int column = -1;
-    bool flipped = false;  // source on the right
-    int left_net() const;
-};
-
 // A continuous piece of diffusion: gates in column order, nets between them
 struct Run {
     std::vector<int> segments;
@@ -111,7 +104,5 @@ public:
 
 long node_key(int kind, int column, int row);
 void node_of(long key, int &kind, int &column, int &row);
-
-int64_t parse_check_width(int64_t w, const std::string &what);
 
 }  // namespace bosk
