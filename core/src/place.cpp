@@ -272,14 +272,6 @@ void Cell::place() {
 
 // Fixed shapes
 
-namespace {
-
-struct Limits {
-    int64_t contact_low, contact_high;
-};
-
-}  // namespace
-
 void Cell::lay_fixed() {
     fixed.clear();
     terminals.clear();
@@ -322,14 +314,9 @@ void Cell::lay_fixed() {
     const int64_t pin_half = pin_height / 2;
     for (auto &strip : strips) {
         bool nmos = strip.type == BOSK_NMOS;
-        Limits lim;
-        if (nmos) {
-            lim.contact_low = half_rail + M1_e + M1_c1;
-            lim.contact_high = pad_y - pin_half - M1_b - M1_c1;
-        } else {
-            lim.contact_low = pad_y + pin_half + M1_b + M1_c1;
-            lim.contact_high = top - half_rail - M1_e - M1_c1;
-        }
+        // contact pads keep clear of the rails and of a pin on the pin row
+        int64_t contact_low = nmos ? half_rail + M1_e + M1_c1 : pad_y + pin_half + M1_b + M1_c1;
+        int64_t contact_high = nmos ? pad_y - pin_half - M1_b - M1_c1 : top - half_rail - M1_e - M1_c1;
         auto span = [&](int64_t w) {
             return nmos ? std::pair<int64_t, int64_t>{n_top - w, n_top} : std::pair<int64_t, int64_t>{p_bottom, p_bottom + w};
         };
@@ -393,8 +380,8 @@ void Cell::lay_fixed() {
                 if (k > 0) w = std::min(w, segments[run.segments[k - 1]].w);
                 if (k < n) w = std::min(w, segments[run.segments[k]].w);
                 auto [y0, y1] = span(w);
-                int64_t lo = std::max(y0 + Cnt_c, lim.contact_low);
-                int64_t hi = std::min(y1 - Cnt_c, lim.contact_high);
+                int64_t lo = std::max(y0 + Cnt_c, contact_low);
+                int64_t hi = std::min(y1 - Cnt_c, contact_high);
                 int count = hi - lo >= Cnt_a ? static_cast<int>((hi - lo + Cnt_b) / (Cnt_a + Cnt_b)) : 0;
                 if (count < 1)
                     throw Error(BOSK_ERR_RULE, "cell " + name + ": no room for a contact on net " + net_names[run.nodes[k]]);

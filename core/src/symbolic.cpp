@@ -78,6 +78,7 @@ void Cell::add_device(const bosk_device &d) {
         throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " w " + std::to_string(d.w) + " nm is not a positive multiple of 5 nm per finger");
     int64_t finger_w = d.w / d.fingers;
     int64_t least = rules::Cnt_a + 2 * rules::Cnt_c;
+    // widest finger that leaves poly rows 1 and 8 free beside the strips (Gat.d to a 160 nm poly wire)
     int64_t most = d.type == BOSK_NMOS ? 870 : 1150;
     if (finger_w < least || finger_w > most)
         throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " finger width " + std::to_string(finger_w) + " nm is outside " +
