@@ -258,3 +258,33 @@ a part that is not built yet keeps its case as a row of ``signoff/pending``.
        divided by the kit cell's figure for the same edge, and the larger
        ratio is reported.
      - ``plan:bench:tdq`` until the tdq bench and the latches are built.
+
+Findings of the review of the next pieces of work
+-------------------------------------------------
+
+Before the primitives, the mux and latch, the flip-flop and the double-height
+work were handed out, one more review read the plan and the four work
+descriptions. That review gave no severity. Its findings are added here as
+each piece is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The primitives read a bare number as um, while the kit's ``Numeric``
+       reads it in metres. So ``"1e-6"``, which is 1 um in SG13_dev, was
+       refused as off the grid, and ``"0.5"`` drew 0.5 um where the kit
+       would read 0.5 m.
+     - not graded
+     - Lengths are read as the kit's ``Numeric`` reads them, a number and an
+       optional scale letter with further letters ignored, and a bare
+       number is in metres.
+     - ``tests/test_params.py``: ``"1e-6"`` draws 1 um, ``"0.74um"`` draws
+       0.74 um, and ``"0.74"`` is refused with the parameter, the value read
+       and the range.

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "pcells"))
+sys.path.insert(0, str(ROOT / "pcells" / "python"))
 
 from bosk import core, template  # noqa: E402
 

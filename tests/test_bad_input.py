@@ -15,10 +15,12 @@ INV = [(NMOS, "n", "Y", "A", "VSS", 740, 130), (PMOS, "p", "Y", "A", "VDD", 1120
 def test_length_strings_in_kit_form():
     assert length_nm("w", "0.74u") == 740
     assert length_nm("w", "740n") == 740
-    assert length_nm("w", "0.74") == 740
+    assert length_nm("w", "0.74um") == 740
+    # a bare number reads in metres, as the kit's Numeric reads it
+    assert length_nm("w", "0.74") == 740_000_000
 
 
-@pytest.mark.parametrize("text", ["0.7x4u", "abc", "", "0.74 um x", "-0.74u", "0.741u", "0u"])
+@pytest.mark.parametrize("text", ["0.7x4u", "abc", "", "0.74 um x", "-0.74u", "0.741u", "0u", "0.74"])
 def test_garbled_or_bad_width_names_the_parameter(text):
     with pytest.raises(ParameterError, match="parameter wn"):
         primitives.Sizes(wn=text)
@@ -48,11 +50,17 @@ def test_negative_width_in_core(tmpl):
 
 def test_width_just_past_each_limit(tmpl):
     make_cell("LOW", [(NMOS, "n", "Y", "A", "VSS", 300, 130)], [], tmpl)
-    with pytest.raises(core.BoskError, match="finger width 295 nm"):
+    with pytest.raises(core.BoskError, match="finger width of 295 nm, outside 300 to 870 nm"):
         make_cell("LOW", [(NMOS, "n", "Y", "A", "VSS", 295, 130)], [], tmpl)
     make_cell("HIGH", [(NMOS, "n", "Y", "A", "VSS", 870, 130)], [], tmpl)
-    with pytest.raises(core.BoskError, match="finger width 875 nm"):
+    with pytest.raises(core.BoskError, match="finger width of 875 nm, outside 300 to 870 nm"):
         make_cell("HIGH", [(NMOS, "n", "Y", "A", "VSS", 875, 130)], [], tmpl)
+
+
+def test_width_past_eight_fingers_is_refused(tmpl):
+    make_cell("WIDE", [(PMOS, "p", "Y", "A", "VDD", 9200, 130, 0)], [], tmpl)
+    with pytest.raises(core.BoskError, match="9205 nm in 8 fingers makes a finger width of 1150 to 1155 nm"):
+        make_cell("WIDE", [(PMOS, "p", "Y", "A", "VDD", 9205, 130, 0)], [], tmpl)
 
 
 def test_gate_length_below_gat_a(tmpl):

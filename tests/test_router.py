@@ -94,6 +94,10 @@ def test_routing_respects_claimed_nodes(tmpl):
     cell = make_cell("INV", [(NMOS, "n", "Y", "A", "VSS", 740, 130), (PMOS, "p", "Y", "A", "VDD", 1120, 130)], ["A", "Y"], tmpl)
     cell.place()
     cell.claim_node("WALL", core.NODE_METAL2, 1, 6)
-    cell.route()
-    wall = [s for s in cell.shapes() if s.net == b"WALL"]
-    assert wall and all(s.layer == core.LAYER_METAL2 for s in wall)
+    # the nets route around the lone wall square, and the geometry guarantee then refuses only the square itself
+    with pytest.raises(core.BoskError, match=r"M2.d Metal2 piece of 0.0400 um2 .* at \(0.720, 2.520\) um$") as info:
+        cell.route()
+    assert info.value.status == "rule"
+    assert "\n" not in str(info.value)
+    message = refused(cell, "A", core.NODE_METAL2, 1, 6)
+    assert "owned by net WALL" in message

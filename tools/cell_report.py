@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "pcells"))
+sys.path.insert(0, str(ROOT / "pcells" / "python"))
 
 from bosk import core, template  # noqa: E402
 

@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 root = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(root / "pcells"))
+sys.path.insert(0, str(root / "pcells" / "python"))
 
 import bosk  # noqa: E402
 from bosk import draw  # noqa: E402

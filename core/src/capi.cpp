@@ -12,6 +12,9 @@ namespace bosk {
 std::vector<bosk_shape> emit(const Cell &cell);
 std::string node_refusal(const Cell &cell, int net, int kind, int column, int row);
 std::vector<Shape> node_shapes(int kind, int column, int row, int net);
+std::vector<bosk_shape> emit_guaranteed(Cell &cell);
+std::vector<std::string> geometry_findings(const bosk_shape *shapes, long count);
+std::string geometry_report(const std::vector<std::string> &findings);
 }  // namespace bosk
 
 struct bosk_cell {
@@ -150,7 +153,7 @@ BOSK_EXPORT bosk_status bosk_route(bosk_cell *cell) {
     return guarded([&] {
         need(cell, "cell");
         cell->cell->route();
-        cell->shapes = bosk::emit(*cell->cell);
+        cell->shapes = bosk::emit_guaranteed(*cell->cell);
     });
 }
 
@@ -159,7 +162,14 @@ BOSK_EXPORT bosk_status bosk_generate(bosk_cell *cell) {
         need(cell, "cell");
         cell->cell->place();
         cell->cell->route();
-        cell->shapes = bosk::emit(*cell->cell);
+        cell->shapes = bosk::emit_guaranteed(*cell->cell);
+    });
+}
+
+BOSK_EXPORT bosk_status bosk_check_shapes(const bosk_shape *shapes, int count) {
+    return guarded([&] {
+        std::vector<std::string> findings = bosk::geometry_findings(shapes, count);
+        if (!findings.empty()) throw bosk::Error(BOSK_ERR_RULE, bosk::geometry_report(findings));
     });
 }
 
@@ -218,6 +228,17 @@ BOSK_EXPORT bosk_status bosk_gate_column(const bosk_cell *cell, const char *devi
                         return;
                     }
         throw bosk::Error(BOSK_ERR_ARGUMENT, "cell " + c.name + " has no device segment " + device);
+    });
+}
+
+BOSK_EXPORT bosk_status bosk_width_limits(const bosk_template *tmpl, int type, int64_t *least, int64_t *widest_finger) {
+    return guarded([&] {
+        need(tmpl, "template");
+        need(least, "least");
+        need(widest_finger, "widest_finger");
+        if (type != BOSK_NMOS && type != BOSK_PMOS) throw bosk::Error(BOSK_ERR_ARGUMENT, "unknown device type " + std::to_string(type));
+        *least = bosk::least_width();
+        *widest_finger = bosk::widest_finger(*tmpl, type);
     });
 }
 

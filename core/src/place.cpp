@@ -16,6 +16,18 @@ using namespace rules;
 constexpr long search_limit = 20000;
 constexpr size_t orderings_kept = 48;
 
+bool pure_series(const Cell &cell, int net) {
+    if (net <= 1) return false;
+    for (int p : cell.pins)
+        if (p == net) return false;
+    int count = 0;
+    for (auto &s : cell.segments) {
+        if (s.gate == net) return false;
+        count += (s.drain == net) + (s.source == net);
+    }
+    return count == 2;
+}
+
 struct Ordering {
     std::vector<Run> runs;
 };
@@ -66,16 +78,16 @@ private:
 
     void extend(std::vector<Run> &runs, size_t i, bool flip) {
         const Segment &s = cell_.segments[segs_[i]];
-        Run &r = runs.back();
-        r.segments.push_back(segs_[i]);
-        r.flipped.push_back(flip);
-        r.nodes.push_back(flip ? s.source : s.drain);
+        runs.back().segments.push_back(segs_[i]);
+        runs.back().flipped.push_back(flip);
+        runs.back().nodes.push_back(flip ? s.source : s.drain);
         used_[i] = true;
+        // dfs may grow runs and move its elements, so no reference into it is held across the call
         dfs(runs);
         used_[i] = false;
-        r.nodes.pop_back();
-        r.flipped.pop_back();
-        r.segments.pop_back();
+        runs.back().nodes.pop_back();
+        runs.back().flipped.pop_back();
+        runs.back().segments.pop_back();
     }
 
     void dfs(std::vector<Run> &runs) {
@@ -98,10 +110,12 @@ private:
             if (any) return;
         }
         if (static_cast<int>(runs.size()) + 1 > best_) return;
+        // A run never starts on the inner node of a series stack, which would then need a contact at each end.
         for (size_t i = 0; i < segs_.size(); ++i) {
             if (used_[i]) continue;
             const Segment &s = cell_.segments[segs_[i]];
             for (int flip = 0; flip < 2; ++flip) {
+                if (pure_series(cell_, flip ? s.drain : s.source)) continue;
                 Run r;
                 r.nodes.push_back(flip ? s.drain : s.source);
                 runs.push_back(r);
@@ -114,33 +128,60 @@ private:
 
 struct Slot {
     int run, index, net, gap;
+    int64_t l;
 };
 
-int first_column(int64_t l) {
-    int c = 0;
-    while (column_x(c) - end_contact_offset(l) - Cnt_a / 2 - Cnt_c < Act_b / 2) ++c;
-    return c;
+// A poly contact on the pin row beside a gate keeps Gat.b from the gates of other nets in the other strip, whose
+// end caps reach past the pin row's edges. Short gates may sit on adjacent columns; long ones need more.
+int gate_separation(int64_t l_a, int64_t l_b) {
+    return std::max(1, columns_for(Gat_b + poly_pad / 2 + (std::max(l_a, l_b) + 1) / 2));
 }
 
-int contacted_pitch(int64_t l_left, int64_t l_right) {
-    int k = 2;
-    while (column_pitch * (k - 1) < end_contact_offset(l_right) || column_pitch < end_contact_offset(l_left)) ++k;
-    return k;
+// Room between a strip's Activ and the cell edge: half of Act.b for abutment, and for PMOS the pSD and NWell
+// enclosures less the template's overhang past the edge
+int64_t edge_margin(const bosk_template &tmpl, int type) {
+    int64_t margin = snap_up((Act_b + 1) / 2);
+    if (type == BOSK_PMOS) margin = std::max({margin, pSD_c - tmpl.psd_overhang, NW_c - tmpl.nwell_overhang});
+    return margin;
+}
+
+// Activ of a strip end reaches this far past its gate centre
+int64_t end_reach(int64_t l) { return end_contact_offset(l) + Cnt_a / 2 + Cnt_c; }
+
+int first_column(const bosk_template &tmpl, int type, int64_t l) {
+    return columns_for(end_reach(l) + edge_margin(tmpl, type) - column_offset);
 }
 
 }  // namespace
 
-static bool pure_series(const Cell &cell, int net) {
-    if (net <= 1) return false;
-    for (int p : cell.pins)
-        if (p == net) return false;
-    int count = 0;
-    for (auto &s : cell.segments) {
-        if (s.gate == net) return false;
-        count += (s.drain == net) + (s.source == net);
+// The Metal1 column that a strip-end contact at x reaches: the nearest column beyond its gate, outward
+int end_access_column(int gate_column, int64_t x, int side) {
+    if (side < 0) {
+        int nearest = x % column_pitch == 0 ? static_cast<int>(x / column_pitch) - 1 : static_cast<int>(x / column_pitch);
+        return std::max(0, std::min(gate_column - 1, nearest));
     }
-    return count == 2;
+    return std::max(gate_column + 1, static_cast<int>(x / column_pitch));
 }
+
+// Span in x of a strip-end contact's Metal1 pad, which joins the contact to its access column
+static std::pair<int64_t, int64_t> end_pad_span(int gate_column, int64_t l, int side) {
+    int64_t x = column_x(gate_column) + side * end_contact_offset(l);
+    int64_t column = column_x(end_access_column(gate_column, x, side));
+    return {std::min(x - Cnt_a / 2, column - metal1_wire / 2), std::max(x + Cnt_a / 2, column + metal1_wire / 2)};
+}
+
+// Columns between the end gates of two runs of one strip: Act.b between their Activ and M1.b between their end pads
+static int break_pitch(const std::string &cell, int64_t l_left, int64_t l_right) {
+    constexpr int most = 64;
+    for (int k = 2; k <= most; ++k) {
+        int64_t activ_gap = column_pitch * k - end_reach(l_left) - end_reach(l_right);
+        int64_t pad_gap = end_pad_span(k, l_right, -1).first - end_pad_span(0, l_left, 1).second;
+        if (activ_gap >= Act_b && pad_gap >= M1_b) return k;
+    }
+    throw Error(BOSK_ERR_INTERNAL, "cell " + cell + ": no strip break of up to " + std::to_string(most) + " columns fits");
+}
+
+
 
 static std::vector<Slot> slots_of(const Cell &cell, const Ordering &o) {
     std::vector<Slot> out;
@@ -150,15 +191,15 @@ static std::vector<Slot> slots_of(const Cell &cell, const Ordering &o) {
             const Segment &s = cell.segments[run.segments[k]];
             int gap;
             if (r == 0 && k == 0) {
-                gap = first_column(s.l);
+                gap = first_column(cell.tmpl, s.type, s.l);
             } else if (k == 0) {
                 const Run &prev = o.runs[r - 1];
-                gap = break_pitch(cell.segments[prev.segments.back()].l, s.l);
+                gap = break_pitch(cell.name, cell.segments[prev.segments.back()].l, s.l);
             } else {
                 int64_t lp = cell.segments[run.segments[k - 1]].l;
                 gap = pure_series(cell, run.nodes[k]) ? series_pitch(std::max(lp, s.l)) : contacted_pitch(lp, s.l);
             }
-            out.push_back({static_cast<int>(r), static_cast<int>(k), s.gate, gap});
+            out.push_back({static_cast<int>(r), static_cast<int>(k), s.gate, gap, s.l});
         }
     }
     return out;
@@ -175,57 +216,63 @@ static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &o
     Assignment a;
     a.n_columns.assign(sn.size(), -1);
     a.p_columns.assign(sp.size(), -1);
-    std::map<int, int> taken_n, taken_p;
+    struct Gate {
+        int net;
+        int64_t l;
+    };
+    std::map<int, Gate> taken_n, taken_p;
     size_t i = 0, j = 0;
     auto least = [](const std::vector<Slot> &s, const std::vector<int> &cols, size_t k) {
         return k == 0 ? s[0].gap : cols[k - 1] + s[k].gap;
     };
-    auto clash = [](const std::map<int, int> &other, int column, int net) {
-        auto it = other.find(column);
-        return it != other.end() && it->second != net;
+    auto blocked = [](const std::map<int, Gate> &other, int c, const Slot &slot) {
+        for (auto &[column, gate] : other)
+            if (gate.net != slot.net && std::abs(column - c) < gate_separation(gate.l, slot.l)) return true;
+        return false;
+    };
+    // the first column from c on that keeps clear of the other strip's gates of other nets
+    auto free_column = [&](const std::map<int, Gate> &other, int c, const Slot &slot) {
+        const int most = static_cast<int>(2 * other.size()) * gate_separation(2000, 2000) + 1;
+        for (int tries = 0; tries < most && blocked(other, c, slot); ++tries) ++c;
+        return c;
     };
     while (i < sn.size() || j < sp.size()) {
         int mn = i < sn.size() ? least(sn, a.n_columns, i) : INT_MAX;
         int mp = j < sp.size() ? least(sp, a.p_columns, j) : INT_MAX;
         if (i < sn.size() && j < sp.size() && sn[i].net == sp[j].net) {
             int c = std::max(mn, mp);
+            for (int tries = 0; tries < 64 && (blocked(taken_p, c, sn[i]) || blocked(taken_n, c, sp[j])); ++tries) ++c;
             a.n_columns[i] = a.p_columns[j] = c;
-            taken_n[c] = sn[i].net;
-            taken_p[c] = sp[j].net;
+            taken_n[c] = {sn[i].net, sn[i].l};
+            taken_p[c] = {sp[j].net, sp[j].l};
             ++i;
             ++j;
         } else if (mn <= mp) {
-            int c = mn;
-            while (clash(taken_p, c, sn[i].net)) ++c;
+            int c = free_column(taken_p, mn, sn[i]);
             a.n_columns[i] = c;
-            taken_n[c] = sn[i].net;
+            taken_n[c] = {sn[i].net, sn[i].l};
             ++i;
         } else {
-            int c = mp;
-            while (clash(taken_n, c, sp[j].net)) ++c;
+            int c = free_column(taken_n, mp, sp[j]);
             a.p_columns[j] = c;
-            taken_p[c] = sp[j].net;
+            taken_p[c] = {sp[j].net, sp[j].l};
             ++j;
         }
     }
 
-    // right margin after the last gate of each strip
+    // right margin after the last gate of each strip, and its end pad's access column
     int width = 1;
     auto fit = [&](const std::vector<Slot> &s, const std::vector<int> &cols, const Ordering &o) {
         if (s.empty()) return;
         const Segment &last = cell.segments[o.runs.back().segments.back()];
-        int64_t edge = column_x(cols.back()) + end_contact_offset(last.l) + Cnt_a / 2 + Cnt_c + Act_b / 2;
-        int m = 1;
-        while (column_pitch * m < edge) ++m;
-        width = std::max(width, m);
+        int64_t edge = column_x(cols.back()) + end_reach(last.l) + edge_margin(cell.tmpl, last.type);
+        int64_t contact = column_x(cols.back()) + end_contact_offset(last.l);
+        width = std::max({width, columns_for(edge), end_access_column(cols.back(), contact, 1) + 1});
     };
     fit(sn, a.n_columns, on);
     fit(sp, a.p_columns, op);
-    // the end pads are widened to the column outside the last gate
-    if (!sn.empty()) width = std::max(width, a.n_columns.back() + 2);
-    if (!sp.empty()) width = std::max(width, a.p_columns.back() + 2);
     a.width = width;
-    std::map<int, int> all(taken_n);
+    std::map<int, Gate> all(taken_n);
     all.insert(taken_p.begin(), taken_p.end());
     a.gate_columns = static_cast<int>(all.size());
     return a;
@@ -274,13 +321,14 @@ void Cell::place() {
 
 void Cell::lay_fixed() {
     fixed.clear();
+    fixed_bands.reset();
     terminals.clear();
     const int64_t width = column_pitch * columns;
     const int64_t top = tmpl.height;
     const int64_t pad_y = row_y(pin_row());
 
-    n_top = std::min({tmpl.nwell_bottom - NW_d, tmpl.psd_pmos_bottom - pSD_j, pad_y - Cnt_a / 2 - Cnt_e});
-    p_bottom = std::max({tmpl.nwell_bottom + NW_c, tmpl.psd_pmos_bottom + pSD_c, pad_y + Cnt_a / 2 + Cnt_e});
+    n_top = nmos_top(tmpl);
+    p_bottom = pmos_bottom(tmpl);
 
     // rails, ties and implants
     int64_t half_rail = tmpl.rail_width / 2, half_tie = tmpl.tie_width / 2;
@@ -317,8 +365,12 @@ void Cell::lay_fixed() {
         // contact pads keep clear of the rails and of a pin on the pin row
         int64_t contact_low = nmos ? half_rail + M1_e + M1_c1 : pad_y + pin_half + M1_b + M1_c1;
         int64_t contact_high = nmos ? pad_y - pin_half - M1_b - M1_c1 : top - half_rail - M1_e - M1_c1;
+        // A narrow NMOS sits lower than the strip top, so that its contact stays clear of the pin row. Spans of
+        // one strip stay nested, so the narrower of two neighbours holds their shared contact.
         auto span = [&](int64_t w) {
-            return nmos ? std::pair<int64_t, int64_t>{n_top - w, n_top} : std::pair<int64_t, int64_t>{p_bottom, p_bottom + w};
+            if (!nmos) return std::pair<int64_t, int64_t>{p_bottom, p_bottom + w};
+            int64_t y1 = std::min(n_top, contact_high - Cnt_a - Cnt_c + w);
+            return std::pair<int64_t, int64_t>{y1 - w, y1};
         };
 
         for (auto &run : strip.runs) {
@@ -335,7 +387,7 @@ void Cell::lay_fixed() {
                     contacted[k] = false;
                     node_x[k] = (column_x(run.columns[k - 1]) + column_x(run.columns[k])) / 2;
                 } else {
-                    contact_column[k] = run.columns[k - 1] + 1;
+                    contact_column[k] = run.columns[k - 1] + columns_for(end_contact_offset(segments[run.segments[k - 1]].l));
                     node_x[k] = column_x(contact_column[k]);
                 }
             }
@@ -396,19 +448,26 @@ void Cell::lay_fixed() {
                 Rect pad{x - Cnt_a / 2, start - M1_c1, x + Cnt_a / 2, start + total + M1_c1};
                 int column = contact_column[k];
                 Tag tag = Tag::diffusion_contact;
-                if (k == 0) {
-                    column = run.columns[0] - 1;
-                    pad.x0 = column_x(column) - metal1_wire / 2;
-                    tag = Tag::end_contact;
-                } else if (k == n) {
-                    column = run.columns[n - 1] + 1;
-                    pad.x1 = column_x(column) + metal1_wire / 2;
+                if (k == 0 || k == n) {
+                    int side = k == 0 ? -1 : 1;
+                    column = end_access_column(run.columns[k == 0 ? 0 : n - 1], x, side);
+                    pad.x0 = std::min(pad.x0, column_x(column) - metal1_wire / 2);
+                    pad.x1 = std::max(pad.x1, column_x(column) + metal1_wire / 2);
                     tag = Tag::end_contact;
                 }
-                // a lone contact's pad grows away from the pin row to meet the Metal1 area rule
-                while (pad.width() * pad.height() < M1_d) {
-                    if (nmos) pad.y0 -= grid;
-                    else pad.y1 += grid;
+
+                // a lone contact's pad grows away from the pin row, then towards it, to meet the Metal1 area rule
+                int64_t height = snap_up((M1_d + pad.width() - 1) / pad.width());
+                int64_t floor = nmos ? half_rail + M1_e : pad_y + pin_half + M1_b;
+                int64_t ceiling = nmos ? pad_y - pin_half - M1_b : top - half_rail - M1_e;
+                if (pad.height() < height) {
+                    if (nmos) {
+                        pad.y0 = std::max(floor, pad.y1 - height);
+                        pad.y1 = std::max(pad.y1, std::min(ceiling, pad.y0 + height));
+                    } else {
+                        pad.y1 = std::min(ceiling, pad.y0 + height);
+                        pad.y0 = std::min(pad.y0, std::max(floor, pad.y1 - height));
+                    }
                 }
                 fixed.push_back({BOSK_LAYER_METAL1, pad, net_k, tag});
 

@@ -18,7 +18,8 @@ namespace {
 
 using namespace rules;
 
-constexpr int passes = 4;
+constexpr int passes = 16;
+constexpr int history_step = 30;
 constexpr long expansion_limit = 200000;
 constexpr int layers = 3;  // poly, Metal1, Metal2
 
@@ -91,37 +92,64 @@ static Shape edge_shape(int kind, int c0, int r0, int c1, int r1, int net) {
     return {layer_of_kind(kind), a.joined(b), net, Tag::wire, -1};
 }
 
+namespace {
+
+// Reach of the widest spacing a look-up must see, past a candidate's edges
+constexpr int64_t look_around = 300;
+
+int band_of(int64_t x) { return x < 0 ? 0 : static_cast<int>(x / column_pitch); }
+
+void update(BandIndex &index, const std::vector<Shape> &shapes) {
+    if (shapes.size() < index.indexed) index.reset();
+    for (; index.indexed < shapes.size(); ++index.indexed) {
+        const Rect &r = shapes[index.indexed].rect;
+        int last = band_of(r.x1 + look_around);
+        if (static_cast<int>(index.bands.size()) <= last) index.bands.resize(last + 1);
+        for (int b = band_of(r.x0 - look_around); b <= last; ++b) index.bands[b].push_back(static_cast<int>(index.indexed));
+    }
+}
+
+}  // namespace
+
 // Empty when the shapes may be laid for the net, else the reason
 static std::string conflict(const Cell &cell, const std::vector<Shape> &candidates, int net) {
-    const std::vector<Shape> *sets[2] = {&cell.fixed, &cell.routed};
+    update(cell.fixed_bands, cell.fixed);
+    update(cell.routed_bands, cell.routed);
+    const std::pair<const std::vector<Shape> *, const BandIndex *> sets[2] = {{&cell.fixed, &cell.fixed_bands},
+                                                                             {&cell.routed, &cell.routed_bands}};
     for (const Shape &c : candidates) {
-        for (auto *set : sets)
-            for (const Shape &s : *set) {
-                int64_t g2 = gap_squared(c.rect, s.rect);
-                int64_t need = 0;
-                if (s.layer == c.layer) {
-                    need = spacing(c, s);
-                    if (need == 0) continue;
-                    // shapes of the same net may come close: the access stub joins a node to its terminal
-                    if (s.net == net && s.net >= 0) continue;
-                    if (g2 >= need * need) {
+        // a shape sits in every band within look_around of it, so the bands under the candidate hold its neighbours
+        for (int band = band_of(c.rect.x0); band <= band_of(c.rect.x1); ++band)
+            for (auto [set, index] : sets) {
+                if (band >= static_cast<int>(index->bands.size())) continue;
+                for (int i : index->bands[band]) {
+                    const Shape &s = (*set)[i];
+                    int64_t g2 = gap_squared(c.rect, s.rect);
+                    int64_t need = 0;
+                    if (s.layer == c.layer) {
+                        need = spacing(c, s);
+                        if (need == 0) continue;
+                        // shapes of the same net may come close: the access stub joins a node to its terminal
+                        if (s.net == net && s.net >= 0) continue;
+                        if (g2 >= need * need) {
+                            continue;
+                        }
+                    } else if (c.layer == BOSK_LAYER_GATPOLY && s.layer == BOSK_LAYER_ACTIV) {
+                        need = Gat_d;
+                        if (g2 >= need * need) continue;
+                    } else if (c.layer == BOSK_LAYER_CONT && s.layer == BOSK_LAYER_ACTIV) {
+                        need = Cnt_e;
+                        if (g2 >= need * need) continue;
+                    } else {
                         continue;
                     }
-                } else if (c.layer == BOSK_LAYER_GATPOLY && s.layer == BOSK_LAYER_ACTIV) {
-                    need = Gat_d;
-                    if (g2 >= need * need) continue;
-                } else if (c.layer == BOSK_LAYER_CONT && s.layer == BOSK_LAYER_ACTIV) {
-                    need = Cnt_e;
-                    if (g2 >= need * need) continue;
-                } else {
-                    continue;
+                    std::string other = s.net >= 0 ? "net " + cell.net_names[s.net] : "no net";
+                    double gap = g2 > 0 ? std::sqrt(static_cast<double>(g2)) / 1000.0 : 0.0;
+                    char buf[64];
+                    snprintf(buf, sizeof buf, "%.3f um", gap);
+                    return std::string(tag_name(c.tag)) + " is " + buf + " from the " + tag_name(s.tag) + " of " + other +
+                           ", needs " + std::to_string(need / 1000.0).substr(0, 5) + " um";
                 }
-                std::string other = s.net >= 0 ? "net " + cell.net_names[s.net] : "no net";
-                double gap = g2 > 0 ? std::sqrt(static_cast<double>(g2)) / 1000.0 : 0.0;
-                char buf[64];
-                snprintf(buf, sizeof buf, "%.3f um", gap);
-                return std::string(tag_name(c.tag)) + " is " + buf + " from the " + tag_name(s.tag) + " of " + other +
-                       ", needs " + std::to_string(need / 1000.0).substr(0, 5) + " um";
             }
     }
     return "";
@@ -189,6 +217,7 @@ public:
     // sources: index to the access used (-1 for a tree node); targets: index to access per terminal
     struct Result {
         bool found = false;
+        bool exhausted = false;
         std::vector<int> path;
         int target = -1;
     };
@@ -210,7 +239,11 @@ public:
             open.pop();
             (void)f;
             if (g > cost[i]) continue;
-            if (++expansions > expansion_limit) break;
+            if (++expansions > expansion_limit) {
+                Result r;
+                r.exhausted = true;
+                return r;
+            }
             if (is_target(i)) {
                 Result r;
                 r.found = true;
@@ -235,6 +268,8 @@ public:
             if (s.layer == 2) next.push_back({index(1, s.column, s.row), via1_cost});
             for (auto &[j, step] : next) {
                 long ng = g + step;
+                auto penalty = cell_.history.find(node_key(kind(state(j).layer), state(j).column, state(j).row));
+                if (penalty != cell_.history.end()) ng += penalty->second;
                 if (ng >= cost[j]) continue;
                 if (!move_legal(i, j)) continue;
                 cost[j] = ng;
@@ -440,6 +475,10 @@ static bool route_net(Cell &cell, int net, std::string &why) {
             return best;
         };
         auto result = search.run(sources, [&](int i) { return targets.count(i) > 0; }, h);
+        if (result.exhausted) {
+            why = "the path search ran out of its " + std::to_string(expansion_limit) + " expansions";
+            return false;
+        }
         if (!result.found) {
             why = "no legal path reaches the " + cell.terminals[terms[targets.begin()->second.first]].what;
             return false;
@@ -481,9 +520,13 @@ static bool route_net(Cell &cell, int net, std::string &why) {
         return conflict(cell, pin_shapes(i), net).empty();
     };
     auto result = search.run(sources, is_pin_node, [](int) { return 0L; });
-    if (!result.found) {
+    if (!result.found && !result.exhausted) {
         pin_row_only = false;
         result = search.run(sources, is_pin_node, [](int) { return 0L; });
+    }
+    if (result.exhausted) {
+        why = "the pin search ran out of its " + std::to_string(expansion_limit) + " expansions";
+        return false;
     }
     if (!result.found) {
         why = "no Metal1 node near it can hold a pin";
@@ -506,6 +549,7 @@ void Cell::route() {
     struct Order {
         int net;
         long area;
+        int c0, c1, r0, r1;
     };
     std::vector<Order> order;
     for (int n = 0; n < static_cast<int>(net_names.size()); ++n) {
@@ -524,7 +568,7 @@ void Cell::route() {
             }
         }
         bool is_pin = std::find(pins.begin(), pins.end(), n) != pins.end();
-        if (count >= 2 || is_pin) order.push_back({n, count ? static_cast<long>(c1 - c0 + 1) * (r1 - r0 + 1) : 0});
+        if (count >= 2 || is_pin) order.push_back({n, count ? static_cast<long>(c1 - c0 + 1) * (r1 - r0 + 1) : 0, c0, c1, r0, r1});
     }
     std::stable_sort(order.begin(), order.end(), [](const Order &a, const Order &b) { return a.area > b.area; });
 
@@ -532,6 +576,7 @@ void Cell::route() {
     std::string failure;
     for (int pass = 0; pass < passes; ++pass) {
         routed.clear();
+        routed_bands.reset();
         owner = claimed;
         std::vector<Order> failed, passed;
         for (auto &o : order) {
@@ -547,11 +592,23 @@ void Cell::route() {
             routed_ok = true;
             break;
         }
+
+        // Wire nodes that other nets took inside a failed net's terminal box cost more in later passes, so that a
+        // net with another way round, such as Metal2, leaves them to the failed one. The first pass only reorders.
+        for (auto &f : pass > 0 ? failed : std::vector<Order>{})
+            for (auto &[key, net] : owner) {
+                int kind, c, r;
+                node_of(key, kind, c, r);
+                bool wire = kind == BOSK_NODE_POLY || kind == BOSK_NODE_METAL1 || kind == BOSK_NODE_METAL2;
+                if (wire && net != f.net && !claimed.count(key) && c >= f.c0 - 1 && c <= f.c1 + 1 && r >= f.r0 - 1 && r <= f.r1 + 1)
+                    history[key] += history_step;
+            }
         order = failed;
         order.insert(order.end(), passed.begin(), passed.end());
     }
     if (!routed_ok) {
         routed.clear();
+        routed_bands.reset();
         owner = claimed;
         throw Error(BOSK_ERR_ROUTE, failure);
     }

@@ -1,6 +1,7 @@
 // Rule table of the kit's DRC deck, and the grid derived from it
 #pragma once
 
+#include <algorithm>
 #include <cstdint>
 
 namespace bosk::rules {
@@ -13,6 +14,8 @@ constexpr int64_t column_pitch = 480;
 constexpr int64_t column_offset = 240;
 constexpr int64_t row_pitch = 420;
 constexpr int rows = 10;
+constexpr int pin_row = 4;
+constexpr int most_fingers = 8;
 
 // Routing widths and via pads on the grid
 constexpr int64_t poly_wire = 160;
@@ -36,19 +39,15 @@ inline int64_t snap_up(int64_t v) { return -snap_down(-v); }
 // Strip-end contact centre from the gate centre: half the gate, Cnt.f, half the contact
 inline int64_t end_contact_offset(int64_t l) { return snap_up(l / 2 + Cnt_f + Cnt_a / 2); }
 
-// Series gates with no contact between them keep Gat.b between their poly
-inline int series_pitch(int64_t l) {
-    int columns = 1;
-    while (column_pitch * columns - l < Gat_b) ++columns;
-    return columns;
-}
+// Fewest whole columns that span a length
+inline int columns_for(int64_t length) { return length <= 0 ? 0 : static_cast<int>((length + column_pitch - 1) / column_pitch); }
 
-// Two strip ends facing each other keep Act.b between their Activ
-inline int break_pitch(int64_t l_left, int64_t l_right) {
-    int64_t need = end_contact_offset(l_left) + end_contact_offset(l_right) + 2 * (Cnt_a / 2 + Cnt_c) + Act_b;
-    int columns = 1;
-    while (column_pitch * columns < need) ++columns;
-    return columns;
+// Series gates with no contact between them keep Gat.b between their poly
+inline int series_pitch(int64_t l) { return std::max(1, columns_for(l + Gat_b)); }
+
+// A shared contact sits on the first column that clears the left gate, and the right gate clears it in turn
+inline int contacted_pitch(int64_t l_left, int64_t l_right) {
+    return columns_for(end_contact_offset(l_left)) + columns_for(end_contact_offset(l_right));
 }
 
 }  // namespace bosk::rules

@@ -1,5 +1,7 @@
 #include "symbolic.hpp"
 
+#include <algorithm>
+
 #include "rules.hpp"
 
 namespace bosk {
@@ -20,6 +22,25 @@ const char *tag_name(Tag t) {
     case Tag::stub: return "stub";
     default: return "shape";
     }
+}
+
+int64_t nmos_top(const bosk_template &tmpl) {
+    const int64_t pad_y = rules::row_y(rules::pin_row);
+    return std::min({tmpl.nwell_bottom - rules::NW_d, tmpl.psd_pmos_bottom - rules::pSD_j, pad_y - rules::Cnt_a / 2 - rules::Cnt_e});
+}
+
+int64_t pmos_bottom(const bosk_template &tmpl) {
+    const int64_t pad_y = rules::row_y(rules::pin_row);
+    return std::max({tmpl.nwell_bottom + rules::NW_c, tmpl.psd_pmos_bottom + rules::pSD_c, pad_y + rules::Cnt_a / 2 + rules::Cnt_e});
+}
+
+int64_t least_width() { return rules::Cnt_a + 2 * rules::Cnt_c; }
+
+// A finger leaves poly rows 1 and 8 free beside the strips, at Gat.d from a poly wire
+int64_t widest_finger(const bosk_template &tmpl, int type) {
+    using namespace rules;
+    if (type == BOSK_NMOS) return nmos_top(tmpl) - (row_y(1) + poly_wire / 2 + Gat_d);
+    return row_y(rows - 2) - poly_wire / 2 - Gat_d - pmos_bottom(tmpl);
 }
 
 long node_key(int kind, int column, int row) { return (static_cast<long>(kind) * 1000 + column) * 100 + row; }
@@ -68,32 +89,41 @@ void Cell::add_device(const bosk_device &d) {
         throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " has unknown type " + std::to_string(d.type));
     if (!d.drain || !d.gate || !d.source || !*d.drain || !*d.gate || !*d.source)
         throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " has an empty terminal net");
-    if (d.fingers < 1 || d.fingers > 8)
-        throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " fingers " + std::to_string(d.fingers) + " is outside 1 to 8");
+    if (d.fingers < 0 || d.fingers > rules::most_fingers)
+        throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " fingers " + std::to_string(d.fingers) + " is outside 1 to " +
+                                           std::to_string(rules::most_fingers) + " (0 chooses)");
     if (d.stack < 1 || d.stack > 4)
         throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " stack " + std::to_string(d.stack) + " is outside 1 to 4");
     if (d.l < rules::Gat_a || d.l > 2000 || d.l % rules::grid)
         throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " l " + std::to_string(d.l) + " nm is outside 130 to 2000 nm or off the 5 nm grid");
-    if (d.w <= 0 || d.w % (d.fingers * rules::grid))
-        throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " w " + std::to_string(d.w) + " nm is not a positive multiple of 5 nm per finger");
-    int64_t finger_w = d.w / d.fingers;
-    int64_t least = rules::Cnt_a + 2 * rules::Cnt_c;
-    // widest finger that leaves poly rows 1 and 8 free beside the strips (Gat.d to a 160 nm poly wire)
-    int64_t most = d.type == BOSK_NMOS ? 870 : 1150;
-    if (finger_w < least || finger_w > most)
-        throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " finger width " + std::to_string(finger_w) + " nm is outside " +
-                                           std::to_string(least) + " to " + std::to_string(most) + " nm");
+    if (d.w <= 0 || d.w % rules::grid)
+        throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " w " + std::to_string(d.w) + " nm is not a positive multiple of 5 nm");
+    const int64_t least = least_width(), most = widest_finger(tmpl, d.type);
+    int fingers = d.fingers;
+    if (fingers == 0) {
+        fingers = 1;
+        while (fingers < rules::most_fingers && d.w > most * fingers) ++fingers;
+    }
+    // The width is split into fingers on the 5 nm grid, the first ones 5 nm wider where it does not divide evenly.
+    const int64_t steps = d.w / rules::grid;
+    const int64_t narrow = steps / fingers * rules::grid, wide = narrow + (steps % fingers ? rules::grid : 0);
+    if (narrow < least || wide > most)
+        throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " w " + std::to_string(d.w) + " nm in " + std::to_string(fingers) +
+                                           (fingers == 1 ? " finger" : " fingers") + " makes a finger width of " +
+                                           (narrow == wide ? std::to_string(narrow) : std::to_string(narrow) + " to " + std::to_string(wide)) +
+                                           " nm, outside " + std::to_string(least) + " to " + std::to_string(most) + " nm");
     if (std::string(d.gate) == d.drain || std::string(d.gate) == d.source)
         throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " has its gate on its own diffusion");
 
     device_names.push_back(dn);
     int gate = net(d.gate);
-    for (int f = 0; f < d.fingers; ++f) {
+    for (int f = 0; f < fingers; ++f) {
+        const int64_t finger_w = f < steps % fingers ? wide : narrow;
         int top = net(d.drain);
         for (int s = 0; s < d.stack; ++s) {
             Segment seg;
             seg.name = dn;
-            if (d.fingers > 1) seg.name += ".f" + std::to_string(f + 1);
+            if (fingers > 1) seg.name += ".f" + std::to_string(f + 1);
             if (d.stack > 1) seg.name += ".s" + std::to_string(s + 1);
             seg.type = d.type;
             seg.gate = gate;

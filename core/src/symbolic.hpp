@@ -8,6 +8,7 @@
 
 #include "bosk/bosk.h"
 #include "geometry.hpp"
+#include "rules.hpp"
 
 namespace bosk {
 
@@ -49,6 +50,16 @@ struct Shape {
     long node = -1;  // grid node key, or -1
 };
 
+// Shapes of one list by the 480 nm column bands they come near, grown as the list grows
+struct BandIndex {
+    size_t indexed = 0;
+    std::vector<std::vector<int>> bands;
+    void reset() {
+        indexed = 0;
+        bands.clear();
+    }
+};
+
 // A place a net must reach, with grid nodes from which it can be reached and the stub that joins each
 struct Access {
     long node;
@@ -85,8 +96,11 @@ public:
     // shapes and routing
     std::vector<Shape> fixed;
     std::vector<Shape> routed;
+    // Spacing look-ups use these; every clear of fixed or routed resets them.
+    mutable BandIndex fixed_bands, routed_bands;
     std::vector<Terminal> terminals;
     std::map<long, int> owner;  // grid node key to net
+    std::map<long, int> history;  // extra cost of a wire node that blocked a net in an earlier pass
     bool routed_ok = false;
     int metal2_wires = 0;
 
@@ -99,8 +113,15 @@ public:
     void lay_fixed();
     void route();
 
-    int pin_row() const { return 4; }
+    int pin_row() const { return rules::pin_row; }
 };
+
+// Top of the NMOS strip and bottom of the PMOS strip in a template
+int64_t nmos_top(const bosk_template &tmpl);
+int64_t pmos_bottom(const bosk_template &tmpl);
+// Narrowest device and widest finger of a type that the template's strips hold
+int64_t least_width();
+int64_t widest_finger(const bosk_template &tmpl, int type);
 
 long node_key(int kind, int column, int row);
 void node_of(long key, int &kind, int &column, int &row);

@@ -71,7 +71,7 @@ typedef struct {
     const char *source;
     int64_t w;            /* total width over all fingers */
     int64_t l;
-    int fingers;          /* parallel segments of w / fingers */
+    int fingers;          /* parallel segments sharing w on the 5 nm grid; 0 takes the fewest that fit */
     int stack;            /* series devices, each of width w */
 } bosk_device;
 
@@ -117,12 +117,18 @@ bosk_status bosk_route(bosk_cell *cell);
 /* place and route; on failure nothing is emitted */
 bosk_status bosk_generate(bosk_cell *cell);
 
+/* The core's geometry guarantee on any shape list: BOSK_ERR_RULE when a rule is broken, with the first finding,
+   then every finding on its own line, in bosk_last_error(). */
+bosk_status bosk_check_shapes(const bosk_shape *shapes, int count);
+
 bosk_status bosk_info_get(const bosk_cell *cell, bosk_info *out);
 bosk_status bosk_shape_count(const bosk_cell *cell, int *count);
 bosk_status bosk_shape_get(const bosk_cell *cell, int index, bosk_shape *out);
 
 /* Column of the gate of a device segment (name as added, with ".sK" for stack and ".fK" for finger). */
 bosk_status bosk_gate_column(const bosk_cell *cell, const char *device, int *column);
+/* Narrowest device and widest finger of a device type in a template, in nm. */
+bosk_status bosk_width_limits(const bosk_template *tmpl, int type, int64_t *least, int64_t *widest_finger);
 /* Offset in nm of the strip-end contact from its gate centre for gate length l. */
 bosk_status bosk_end_contact_offset(int64_t l, int64_t *offset);
 /* Columns between two series gates with no contact between them, for gate length l. */

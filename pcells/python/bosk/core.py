@@ -4,7 +4,7 @@ import ctypes
 import os
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 
 NMOS, PMOS = 0, 1
 NODE_POLY, NODE_METAL1, NODE_METAL2, NODE_CONT, NODE_VIA1 = range(5)
@@ -74,9 +74,11 @@ def lib():
         handle.bosk_shape_count.argtypes = [ctypes.c_void_p, ctypes.POINTER(ctypes.c_int)]
         handle.bosk_shape_get.argtypes = [ctypes.c_void_p, ctypes.c_int, ctypes.POINTER(Shape)]
         handle.bosk_gate_column.argtypes = [ctypes.c_void_p, ctypes.c_char_p, ctypes.POINTER(ctypes.c_int)]
+        handle.bosk_width_limits.argtypes = [ctypes.POINTER(Template), ctypes.c_int, ctypes.POINTER(ctypes.c_int64), ctypes.POINTER(ctypes.c_int64)]
         handle.bosk_end_contact_offset.argtypes = [ctypes.c_int64, ctypes.POINTER(ctypes.c_int64)]
         handle.bosk_series_pitch.argtypes = [ctypes.c_int64, ctypes.POINTER(ctypes.c_int)]
         handle.bosk_rule.argtypes = [ctypes.c_char_p, ctypes.POINTER(ctypes.c_int64)]
+        handle.bosk_check_shapes.argtypes = [ctypes.POINTER(Shape), ctypes.c_int]
         _lib = handle
     return _lib
 
@@ -90,6 +92,20 @@ def rule(name):
     value = ctypes.c_int64()
     check(lib().bosk_rule(name.encode(), ctypes.byref(value)))
     return value.value
+
+
+def check_shapes(shapes):
+    """The core's geometry guarantee on a list of Shape; BoskError (status "rule") lists the findings, one a line."""
+    shapes = list(shapes)
+    array = (Shape * max(len(shapes), 1))(*shapes)
+    check(lib().bosk_check_shapes(array, len(shapes)))
+
+
+def width_limits(template, kind):
+    """Narrowest device and widest finger of a device type, in nm."""
+    least, widest = ctypes.c_int64(), ctypes.c_int64()
+    check(lib().bosk_width_limits(ctypes.byref(template), kind, ctypes.byref(least), ctypes.byref(widest)))
+    return least.value, widest.value
 
 
 def end_contact_offset(l_nm):

@@ -1,0 +1,181 @@
+PCell library
+=============
+
+The Python package ``bosk`` in ``pcells/python/`` registers a KLayout library
+named ``BOSK`` with five PCells, one for each primitive. A PCell reads its
+parameters as the kit reads its own, hands the devices to the core, and draws
+the shapes that the core returns after placing and routing them. The cell
+recipes in ``cells/`` use the same device lists through
+``bosk.primitives``.
+
+Primitives
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - PCell
+     - devices
+     - pins
+     - default sizes
+   * - ``inv``
+     - one NMOS and one PMOS, gates on A, drains on Y
+     - A, Y
+     - wn 0.74u, wp 1.12u, l 0.13u
+   * - ``clkinv``
+     - C2MOS stage, on while CLK is high, clocked devices next to Y
+     - A, CLK, CLKB, Y
+     - wn 0.74u, wp 1.12u, l 0.13u
+   * - ``tristack``
+     - inverting tri-state stack, enable devices on the rail side
+     - A, EN, ENB, Z
+     - wn 0.74u, wp 1.12u, l 0.13u
+   * - ``tgate``
+     - one NMOS and one PMOS in parallel between A and B, NMOS gate on CLK,
+       PMOS gate on CLKB, so it conducts while CLK is high
+     - A, B, CLK, CLKB
+     - wn 0.74u, wp 1.12u, l 0.13u
+   * - ``keeper``
+     - bus holder of two inverters in a loop, A to Y and Y to A
+     - A, Y
+     - wn 0.3u, wp 0.3u, l 1u
+
+Every PCell also has stack 1 and automatic fingers by default. The keeper is
+drawn narrow and long so that any driver overdrives it.
+
+Parameters
+----------
+
+Every PCell takes the same five string parameters. The width limits come from
+the core (``bosk_width_limits``) for the single-height template, and the
+KLayout parameter descriptions print the ranges that the core reports. The
+values below are the ones it reports today.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - range
+   * - ``wn``
+     - total width of each NMOS
+     - 0.30 to 6.96 um, in fingers of 0.30 to 0.87 um
+   * - ``wp``
+     - total width of each PMOS
+     - 0.30 to 9.20 um, in fingers of 0.30 to 1.15 um
+   * - ``l``
+     - gate length of every device
+     - 0.13 to 2.00 um on the 5 nm grid, with no gap
+   * - ``stack``
+     - series devices in place of each device, each of the full width
+     - 1 to 4
+   * - ``fingers``
+     - finger count of every device
+     - "" or "auto" for the fewest that fit, else 1 to 8
+
+The least width is the narrowest Activ that holds a diffusion contact, and the
+widest finger is the tallest strip that leaves the poly rows beside the strips
+free. A device may therefore be up to eight widest fingers wide. With
+automatic fingers the core takes the fewest fingers that fit the strip and
+shares the width among them on the 5 nm grid, the first fingers 5 nm wider
+where it does not divide evenly. A forced count works as the kit's ``ng``
+does, and then each finger must lie within the least width and the widest
+finger.
+
+Lengths are read as the kit's ``Numeric`` class reads them: a number, then an
+optional scale letter from ``yzafpnumc%kKMGTPEZY``, with any further letters
+ignored. The value is in metres and must come to a whole number of nm on the
+5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - string
+     - value
+   * - ``0.74u``, ``740n``, ``0.74um``
+     - 0.74 um
+   * - ``1e-6``
+     - 1 um (a lower-case e belongs to the number)
+   * - ``0.74``
+     - 0.74 m, refused as too wide
+   * - ``1E-6``
+     - 10\ :sup:`18` m (E is the exa letter), refused
+   * - ``0.7x4u``
+     - 0.7 m (the letters after 0.7 are ignored), refused
+   * - ``abc``, ``0.74 u``, ``nan``
+     - unreadable, refused
+
+A value outside its range is refused with a message that names the parameter,
+the value read and the limit, for example
+``parameter wn: 0.295 um is below the least width 0.30 um``. A length without
+a scale letter that comes out too large adds a reminder that it reads in
+metres.
+
+Failed variants
+---------------
+
+When a variant cannot be drawn (a refused parameter or a core error), the PCell
+draws none of the device. Its cell holds the message as a text at the origin
+on layer 189/1, prBoundary.label of the kit's layer table, and nothing else.
+We chose this layer because prBoundary is a placement boundary from which no
+mask is made, no DRC or LVS deck of the kit reads purpose 1 of it, and the
+kit's LEF/DEF map file does not name it. TEXT (63/0) was not taken, because
+the kit's LVS deck reads texts on it to recognise devices. Messages longer than
+500 characters are cut, since GDS limits a string to 512.
+
+Before this, ``produce_impl`` raised the error to KLayout. KLayout names the
+variant in the library's own layout from the PCell's ``cell_name`` before it
+calls ``produce``, but the proxy cell in the user's layout takes the variant
+name that KLayout records only once ``produce`` has returned. When
+``produce`` raises, that name stays empty, so the user's layout held a cell
+with an empty name, which GDS can write but not read back ("Empty cell name
+... in Layout.read"). KLayout also puts the message on its own error layer,
+which is not written to GDS, so the saved cell was empty as well. We saw this
+with KLayout 0.30.8 and with its Python module 0.30.12. ``produce_impl`` now
+never raises, so every variant gets its name and keeps its message.
+
+Loading in KLayout
+------------------
+
+``pcells/`` is a KLayout package folder laid out as the kit's
+``libs.tech/klayout`` is. ``pcells/python/`` holds the package and
+``pcells/pymacros/bosk.lym`` is an autorun macro that imports it and calls
+``bosk.register()``. KLayout puts ``python/`` of every folder named in
+``KLAYOUT_PATH`` on ``sys.path`` and runs the autorun macros of its
+``pymacros/``, so a session started as
+
+.. code-block:: sh
+
+   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:/work/main/pcells klayout
+
+has both the kit's SG13_dev and BOSK, and a saved layout with BOSK instances
+opens with live PCells. Without the BOSK folder in ``KLAYOUT_PATH`` such
+instances open as static copies marked ``<defunct>``.
+
+The package loads the core from ``BOSK_LIB`` if it is set, else from
+``build/core/libbosk.so`` of the checkout that holds the package, which
+``make core`` builds. ``bosk.register()`` registers the library on its first
+call and returns the same library on later calls, so a script such as
+``tools/draw_cell.py`` may call it in a session where the autorun already has.
+
+Variant grid
+------------
+
+``tests/test_variant_grid.py`` draws every primitive through the code path of
+the PCells (``bosk.generate``) without KLayout. The grid takes six widths per
+device type (the least width, 0.42u, the widest single finger, 5 nm past it,
+2.375u and 5u, wn and wp at the same index), thirteen gate lengths (0.13,
+0.15, 0.20, 0.30, 0.305, 0.5, 0.545, 0.55, 0.585, 0.85, 0.895, 1.0 and 2.0
+um) and stacks 1 to 4. The full product of 1560 points took about 50 s of core
+time, or 24 s on two workers, nearly as long as the rest of the suite, so the
+test runs a subset chosen by one rule.
+
+- The full gate length by stack product at the two ends of the single-finger
+  range, the least width and the widest single finger.
+- Every width at 0.13, 0.55 and 2.0 um with stacks 1 and 4.
+
+This gives 640 points, which run in about 6 s. The old failing points of the
+issue are separate cases in the same file. The C API takes no limit on its own
+run time, so the points run in two worker processes, and a point that gives
+no answer within 10 s ends its worker and fails. Every grid point lies inside
+the ranges above and must draw.

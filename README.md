@@ -25,6 +25,30 @@ KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, ngspice, Icarus V
 ihp-sg13g2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages and the Python test packages and then runs
 `make test` and `make`.
 
+Two variables must be set before `make` or `make test`. On this machine they are
+
+```sh
+export PDK_ROOT=/opt/pdk PYTHON_EXE=/opt/eda/bin/python3
+```
+
+`PDK_ROOT` is the folder that holds `ihp-sg13g2`, and `PYTHON_EXE` is a Python that imports KLayout's module
+`klayout.db`. The test virtual environment `.venv` is made from `PYTHON_EXE`.
+
+## Using the PCells in KLayout
+
+`pcells/` is a KLayout package folder. Name it in `KLAYOUT_PATH` beside the kit's folder, and KLayout registers the
+library `BOSK` at start-up, next to the kit's `SG13_dev`:
+
+```sh
+make core
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:/work/main/pcells klayout
+```
+
+The library holds the five primitives (`inv`, `clkinv`, `tristack`, `tgate`, `keeper`) as PCells, and a saved
+layout with BOSK instances opens with live PCells. The package loads the core from `BOSK_LIB` when that
+variable names a `libbosk.so`, and otherwise from `build/core/libbosk.so` of this checkout. The parameters, their
+ranges and what a refused variant holds are given in the document "PCell library" in `doc/`.
+
 ## Cells
 
 | cell | function | sites | area (um2) | kit cell | kit area (um2) |
@@ -38,7 +62,7 @@ The figures come from `make` and are reported in `doc/first_figures.rst`.
 | folder | holds |
 |---|---|
 | `core/` | C++ core (CMake), C API in `core/include/bosk/bosk.h`, generated rule table |
-| `pcells/bosk/` | KLayout PCell library and ctypes binding |
+| `pcells/` | KLayout package: the PCell library and ctypes binding in `python/bosk/`, the autorun macro in `pymacros/` |
 | `templates/` | single-height template measured from the kit |
 | `cells/NAME/` | recipe, CDL written by hand, Verilog model, pin directions |
 | `lef/` | committed LEF, equal to the one `make` builds |
