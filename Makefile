@@ -11,7 +11,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 CORE := build/core/libbosk.so
 CORE_SOURCES := $(wildcard core/src/*.cpp core/src/*.hpp core/src/*.inc core/include/bosk/*.h) core/CMakeLists.txt
 
-.PHONY: all core cells lef views signoff test test-router venv clean
+.PHONY: all core cells lef views signoff test test-router test-grid-full venv clean
 
 all: signoff
 
@@ -43,6 +43,7 @@ signoff: cells lef
 	signoff run signoff/bosk.toml
 
 $(PY):
+	@$(PYTHON_EXE) -c 'import klayout.db' || { echo "PYTHON_EXE=$(PYTHON_EXE) cannot import klayout.db"; exit 1; }
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(PY) -m pip install --quiet pytest
 
@@ -54,6 +55,10 @@ test: $(CORE) $(PY)
 # The router's legality tests alone, for the shared-node fault
 test-router: $(CORE) $(PY)
 	$(PY) -m pytest -q tests/test_router.py
+
+# Every point of the PCell variant grid, where make test runs a subset
+test-grid-full: $(CORE) $(PY)
+	BOSK_GRID=full $(PY) -m pytest -q tests/test_variant_grid.py
 
 clean:
 	rm -rf build

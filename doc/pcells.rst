@@ -134,6 +134,43 @@ which is not written to GDS, so the saved cell was empty as well. We saw this
 with KLayout 0.30.8 and with its Python module 0.30.12. ``produce_impl`` now
 never raises, so every variant gets its name and keeps its message.
 
+Geometry guarantee
+------------------
+
+Before the core hands out a cell, it checks the rectangles that it drew
+against its own rule table (``core/src/check.cpp``). A breach refuses the cell
+with the kit's rule name and the place in um, and nothing is drawn, so a PCell
+shows the message as a failed variant. This is the generator's own promise
+about what it draws. The kit's DRC deck in ``signoff run`` stays the judge of
+every library cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - rules
+   * - widths, and necks where two rectangles meet
+     - Act.a, Gat.a, M1.a, M2.a
+   * - cuts
+     - Cnt.a, V1.a
+   * - contacts
+     - Cnt.c, Cnt.d, Cnt.e, Cnt.f
+   * - metal over cuts
+     - M1.c, M1.c1, V1.c, V1.c1, M2.c, M2.c1
+   * - implants and wells
+     - pSD.c, pSD.c1, pSD.d, pSD.d1, NW.c, NW.d, NW.e, NW.f
+   * - areas of connected pieces
+     - M1.d, M2.d
+   * - spacings, between nets and within one net
+     - Act.b, Gat.b, Gat.d, Cnt.b, M1.b, M1.e, M2.b, V1.b
+
+M1.e is applied beside the supply rails only, as the router applies it,
+because the rule table holds no parallel-run length. Necks and notches are
+judged on rectangles, with a test of whether a corner is a corner of the
+merged layer, not on merged polygons. The check does not cover Act.c, Act.d,
+Gat.c, Gat.e, Cnt.b1, Cnt.g, Cnt.h, Cnt.j, V1.b1, M1.f and the later metal
+rules, NW.a, NW.b, pSD.a and pSD.b.
+
 Loading in KLayout
 ------------------
 
@@ -146,9 +183,9 @@ Loading in KLayout
 
 .. code-block:: sh
 
-   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:/work/main/pcells klayout
+   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/pcells klayout
 
-has both the kit's SG13_dev and BOSK, and a saved layout with BOSK instances
+from the root of the checkout has both the kit's SG13_dev and BOSK, and a saved layout with BOSK instances
 opens with live PCells. Without the BOSK folder in ``KLAYOUT_PATH`` such
 instances open as static copies marked ``<defunct>``.
 
@@ -166,16 +203,16 @@ the PCells (``bosk.generate``) without KLayout. The grid takes six widths per
 device type (the least width, 0.42u, the widest single finger, 5 nm past it,
 2.375u and 5u, wn and wp at the same index), thirteen gate lengths (0.13,
 0.15, 0.20, 0.30, 0.305, 0.5, 0.545, 0.55, 0.585, 0.85, 0.895, 1.0 and 2.0
-um) and stacks 1 to 4. The full product of 1560 points took about 50 s of core
-time, or 24 s on two workers, nearly as long as the rest of the suite, so the
-test runs a subset chosen by one rule.
+um) and stacks 1 to 4. The full product has 1560 points, which would take
+nearly as long as the rest of the suite, so ``make test`` runs a subset chosen
+by one rule, and ``make test-grid-full`` runs them all.
 
 - The full gate length by stack product at the two ends of the single-finger
   range, the least width and the widest single finger.
 - Every width at 0.13, 0.55 and 2.0 um with stacks 1 and 4.
 
-This gives 640 points, which run in about 6 s. The old failing points of the
-issue are separate cases in the same file. The C API takes no limit on its own
+This gives 640 points. The failing points that users reported before the
+ranges were complete are separate cases in the same file. The C API takes no limit on its own
 run time, so the points run in two worker processes, and a point that gives
 no answer within 10 s ends its worker and fails. Every grid point lies inside
 the ranges above and must draw.

@@ -120,3 +120,16 @@ def test_no_layout_before_routing(tmpl):
     cell.place()
     with pytest.raises(core.BoskError, match="has no layout"):
         cell.shapes()
+
+
+def test_python_limits_match_the_core(tmpl):
+    # the PCells state these bounds in their descriptions, and the core refuses just past them
+    from bosk.primitives import LONGEST_GATE_NM, MOST_FINGERS, MOST_STACK
+    least, widest = core.width_limits(tmpl, NMOS)
+    make_cell("EDGE", [(NMOS, "n", "Y", "A", "VSS", least * MOST_FINGERS, LONGEST_GATE_NM, MOST_FINGERS, MOST_STACK)], [], tmpl)
+    with pytest.raises(core.BoskError, match="outside 130 to 2000 nm"):
+        make_cell("EDGE", [(NMOS, "n", "Y", "A", "VSS", 740, LONGEST_GATE_NM + 5)], [], tmpl)
+    with pytest.raises(core.BoskError, match="stack 5 is outside 1 to 4"):
+        make_cell("EDGE", [(NMOS, "n", "Y", "A", "VSS", 740, 130, 1, MOST_STACK + 1)], [], tmpl)
+    with pytest.raises(core.BoskError, match="fingers 9 is outside 1 to 8"):
+        make_cell("EDGE", [(NMOS, "n", "Y", "A", "VSS", 9 * least, 130, MOST_FINGERS + 1)], [], tmpl)

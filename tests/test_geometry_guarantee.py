@@ -1,6 +1,5 @@
 """The core's geometry guarantee: each rule just met and just missed, on generated cells and small hand-made lists."""
 
-import ctypes
 import re
 import time
 
@@ -389,6 +388,12 @@ def raw(shapes, count):
 def test_null_list_is_refused():
     assert raw(None, 0) == 1
     assert "null" in core.lib().bosk_last_error().decode()
+
+
+def test_empty_list_is_refused():
+    array = (core.Shape * 1)(box(METAL1, 0, 0, 300, 300, "A"))
+    assert raw(array, 0) == 1
+    assert "empty" in core.lib().bosk_last_error().decode()
 
 
 def test_negative_count_is_refused():

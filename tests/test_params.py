@@ -88,6 +88,12 @@ def test_microns_in_messages():
 def test_one_micron_in_scientific_form_draws_one_micron():
     assert primitives.Sizes(wn="1e-6").wn == 1000
     assert primitives.Sizes(wp="0.74um").wp == 740
+    cell = bosk.generate("inv", "0.74um", "1e-6", "130n", "1", "")
+    gates = [s for s in cell.shapes() if s.layer == core.LAYER_GATPOLY and s.y0 < 1000]
+    activ = [s for s in cell.shapes() if s.layer == core.LAYER_ACTIV and 300 < s.y0 and s.y1 < 3500]
+    heights = sorted({s.y1 - s.y0 for s in activ})
+    assert heights == [740, 1000]
+    assert {s.x1 - s.x0 for s in gates} == {130}
 
 
 def test_bare_number_is_refused_with_value_and_range():

@@ -42,6 +42,9 @@ WIDTHS = list(zip(widths(core.NMOS), widths(core.PMOS)))
 # the single-finger range (the least width and the widest single finger), and every width is run at the shortest, a
 # middle and the longest gate length (0.13, 0.55 and 2.0 um) with stacks 1 and 4.
 FULL_PRODUCT_WIDTHS = [0, 2]
+# make test-grid-full runs the whole product instead
+if os.environ.get("BOSK_GRID") == "full":
+    FULL_PRODUCT_WIDTHS = list(range(len(WIDTHS)))
 EVERY_WIDTH_LENGTHS = ["0.13u", "0.55u", "2u"]
 EVERY_WIDTH_STACKS = ["1", "4"]
 
@@ -190,7 +193,10 @@ def check(point, outcomes):
 def test_grid_is_the_stated_subset():
     points = grid()
     assert len(points) == len(set(points))
-    assert len(points) == len(KINDS) * (2 * len(LENGTHS) * len(STACKS) + 4 * 3 * 2)
+    if os.environ.get("BOSK_GRID") == "full":
+        assert len(points) == len(KINDS) * len(WIDTHS) * len(LENGTHS) * len(STACKS)
+    else:
+        assert len(points) == len(KINDS) * (2 * len(LENGTHS) * len(STACKS) + 4 * 3 * 2)
 
 
 @pytest.mark.parametrize("point", grid(), ids=point_id)

@@ -99,6 +99,7 @@ public:
     Geometry(const bosk_shape *shapes, long count) {
         if (!shapes) throw Error(BOSK_ERR_ARGUMENT, "shape list is null");
         if (count < 0) throw Error(BOSK_ERR_ARGUMENT, "shape count " + std::to_string(count) + " is negative");
+        if (count == 0) throw Error(BOSK_ERR_ARGUMENT, "shape list is empty, so there is nothing to check");
         if (count > shape_limit)
             throw Error(BOSK_ERR_ARGUMENT, "shape count " + std::to_string(count) + " is above " + std::to_string(shape_limit));
 
@@ -653,8 +654,7 @@ std::vector<bosk_shape> emit_guaranteed(Cell &cell) {
         if (!findings.empty()) throw Error(BOSK_ERR_RULE, "cell " + cell.name + ": " + geometry_report(findings));
         return shapes;
     } catch (...) {
-        cell.routed_ok = false;
-        cell.routed.clear();
+        cell.drop_route();
         throw;
     }
 }

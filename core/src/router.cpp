@@ -541,6 +541,13 @@ static bool route_net(Cell &cell, int net, std::string &why) {
     return true;
 }
 
+void Cell::drop_route() {
+    routed.clear();
+    routed_bands.reset();
+    owner = claimed;
+    routed_ok = false;
+}
+
 void Cell::route() {
     if (!placed) throw Error(BOSK_ERR_STATE, "cell " + name + " is not placed");
     if (routed_ok) throw Error(BOSK_ERR_STATE, "cell " + name + " is already routed");
@@ -572,7 +579,7 @@ void Cell::route() {
     }
     std::stable_sort(order.begin(), order.end(), [](const Order &a, const Order &b) { return a.area > b.area; });
 
-    std::map<long, int> claimed = owner;
+    claimed = owner;
     std::string failure;
     for (int pass = 0; pass < passes; ++pass) {
         routed.clear();
@@ -607,9 +614,7 @@ void Cell::route() {
         order.insert(order.end(), passed.begin(), passed.end());
     }
     if (!routed_ok) {
-        routed.clear();
-        routed_bands.reset();
-        owner = claimed;
+        drop_route();
         throw Error(BOSK_ERR_ROUTE, failure);
     }
 

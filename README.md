@@ -37,11 +37,11 @@ export PDK_ROOT=/opt/pdk PYTHON_EXE=/opt/eda/bin/python3
 ## Using the PCells in KLayout
 
 `pcells/` is a KLayout package folder. Name it in `KLAYOUT_PATH` beside the kit's folder, and KLayout registers the
-library `BOSK` at start-up, next to the kit's `SG13_dev`:
+library `BOSK` at start-up, next to the kit's `SG13_dev`. From the root of the checkout:
 
 ```sh
 make core
-KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:/work/main/pcells klayout
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/pcells klayout
 ```
 
 The library holds the five primitives (`inv`, `clkinv`, `tristack`, `tgate`, `keeper`) as PCells, and a saved
