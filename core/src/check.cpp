@@ -3,6 +3,7 @@
 // and via enclosures, implant and well enclosures, Metal areas and the spacings that the router keeps. Rectangles
 // are bucketed by x, so each one is compared only with its neighbours, and every search has a count limit.
 #include <algorithm>
+#include <functional>
 #include <cmath>
 #include <cstdio>
 #include <cstring>
@@ -374,11 +375,13 @@ private:
         }
     }
 
-    // The closest rectangle of a plane nearer than the space, as one finding
-    void nearest(const Rect &r, int plane, int64_t space, const char *rule, const std::string &what) {
+    // The closest rectangle of a plane nearer than the space, as one finding; skip leaves some rectangles out
+    void nearest(const Rect &r, int plane, int64_t space, const char *rule, const std::string &what,
+                 const std::function<bool(int)> &skip = {}) {
         int64_t least = -1;
         Rect other;
         g_.near(plane, r, space, [&](int k) {
+            if (skip && skip(k)) return;
             int64_t g2 = gap_squared(r, g_.rect(plane, k));
             if (g2 < space * space && (least < 0 || g2 < least)) {
                 least = g2;
@@ -437,31 +440,9 @@ private:
         f_.add(rule, what + " enclosed by " + plane_name[plane] + " by less than " + um(by) + " um", cx(missing), cy(missing));
     }
 
-    int64_t union_area(std::vector<Rect> rects) const {
-        std::vector<int64_t> xs;
-        for (auto &r : rects) {
-            xs.push_back(r.x0);
-            xs.push_back(r.x1);
-        }
-        std::sort(xs.begin(), xs.end());
-        xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
-        g_.count_work(static_cast<long>(xs.size() * rects.size()));
-        int64_t area = 0;
-        std::vector<std::pair<int64_t, int64_t>> spans;
-        for (size_t i = 0; i + 1 < xs.size(); ++i) {
-            spans.clear();
-            for (auto &r : rects)
-                if (r.x0 <= xs[i] && r.x1 >= xs[i + 1]) spans.push_back({r.y0, r.y1});
-            std::sort(spans.begin(), spans.end());
-            int64_t covered = 0, top = INT64_MIN;
-            for (auto &[y0, y1] : spans) {
-                if (y1 <= top) continue;
-                covered += y1 - std::max(y0, top);
-                top = y1;
-            }
-            area += covered * (xs[i + 1] - xs[i]);
-        }
-        return area;
+    int64_t union_area(const std::vector<Rect> &rects) const {
+        g_.count_work(static_cast<long>(2 * rects.size() * rects.size()));
+        return bosk::union_area(rects);
     }
 
     void areas(int plane, int64_t least, const char *rule) {
@@ -605,19 +586,9 @@ private:
             g_.near(activ, r, 0, [&](int k) {
                 if (overlaps(r, g_.rect(activ, k))) crossed.push_back(piece[k]);
             });
-            int64_t least = -1;
-            Rect other;
-            g_.near(activ, r, Gat_d, [&](int k) {
-                if (std::find(crossed.begin(), crossed.end(), piece[k]) != crossed.end()) return;
-                int64_t g2 = gap_squared(r, g_.rect(activ, k));
-                if (g2 < Gat_d * Gat_d && (least < 0 || g2 < least)) {
-                    least = g2;
-                    other = g_.rect(activ, k);
-                }
+            nearest(r, activ, Gat_d, "Gat.d", "GatPoly beside Activ that it does not cross", [&](int k) {
+                return std::find(crossed.begin(), crossed.end(), piece[k]) != crossed.end();
             });
-            if (least < 0) continue;
-            Rect between = gap_region(r, other);
-            f_.add("Gat.d", "GatPoly is " + um_gap(least) + " um from Activ that it does not cross, needs " + um(Gat_d) + " um", cx(between), cy(between));
         }
     }
 };

@@ -326,31 +326,6 @@ static void fill_notches(Cell &cell, int net) {
     }
 }
 
-static int64_t union_area(const std::vector<Rect> &rects) {
-    std::vector<int64_t> xs;
-    for (auto &r : rects) {
-        xs.push_back(r.x0);
-        xs.push_back(r.x1);
-    }
-    std::sort(xs.begin(), xs.end());
-    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
-    int64_t area = 0;
-    for (size_t i = 0; i + 1 < xs.size(); ++i) {
-        std::vector<std::pair<int64_t, int64_t>> spans;
-        for (auto &r : rects)
-            if (r.x0 <= xs[i] && r.x1 >= xs[i + 1]) spans.push_back({r.y0, r.y1});
-        std::sort(spans.begin(), spans.end());
-        int64_t covered = 0, top = INT64_MIN;
-        for (auto &[y0, y1] : spans) {
-            if (y1 <= top) continue;
-            covered += y1 - std::max(y0, top);
-            top = y1;
-        }
-        area += covered * (xs[i + 1] - xs[i]);
-    }
-    return area;
-}
-
 // Grow each piece of Metal1 or Metal2 of a net that is below the layer's area rule, such as a via stack that
 // only passes between layers. A piece that cannot grow without crowding another net is left; the DRC reports it.
 static void fill_area(Cell &cell, int net) {
