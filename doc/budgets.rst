@@ -31,10 +31,12 @@ measured on the first extracted flip-flop, when it is built.
 Measured
 --------
 
-These are the stage times that ``.ci/run`` printed for a clean clone of this
-commit under ``taskset -c 0,1 bash .ci/run`` with an empty HOME. Only the
-stages built so far are timed, and the open stages stand in
-``signoff/pending`` as ``plan:budget:ci_two_cores``.
+These are the stage times that ``.ci/run`` printed under
+``taskset -c 0,1 bash .ci/run`` with an empty HOME, for a clean clone of the
+commit "Router negotiates crossings over passes, runs never start inside a
+stack, a refused route keeps the claimed nodes". Only the stages built so far
+are timed, and the open stages stand in ``signoff/pending`` as
+``plan:budget:ci_two_cores``.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +46,8 @@ stages built so far are timed, and the open stages stand in
    * - install
      - 12 s
    * - ``make test`` (core build and pytest)
-     - 36 s
+     - 64 s
    * - ``make`` (layouts, LEF and ``signoff run`` with its faults)
-     - 47 s
+     - 49 s
    * - whole run
-     - 95 s
+     - 125 s

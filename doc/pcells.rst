@@ -82,6 +82,12 @@ where it does not divide evenly. A forced count works as the kit's ``ng``
 does, and then each finger must lie within the least width and the widest
 finger.
 
+A folded device that is also stacked is drawn as one series chain per finger,
+and the inner nodes of the chains are not joined. The CDL of a cell must
+therefore list such a device chain by chain, each chain with its own inner
+nets, or LVS finds a different circuit. The widths of the chains add up to the
+requested width.
+
 Lengths are read as the kit's ``Numeric`` class reads them: a number, then an
 optional scale letter from ``yzafpnumc%kKMGTPEZY``, with any further letters
 ignored. The value is in metres and must come to a whole number of nm on the
