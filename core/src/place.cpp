@@ -3,6 +3,7 @@
 // the placement is then laid as a fixed shape, and each net gets its terminals with the grid nodes that reach them.
 #include <algorithm>
 #include <climits>
+#include <functional>
 
 #include "rules.hpp"
 #include "symbolic.hpp"
@@ -155,7 +156,7 @@ int first_column(const bosk_template &tmpl, int type, int64_t l) {
 }  // namespace
 
 // The Metal1 column that a strip-end contact at x reaches: the nearest column beyond its gate, outward
-int end_access_column(int gate_column, int64_t x, int side) {
+static int end_access_column(int gate_column, int64_t x, int side) {
     if (side < 0) {
         int nearest = x % column_pitch == 0 ? static_cast<int>(x / column_pitch) - 1 : static_cast<int>(x / column_pitch);
         return std::max(0, std::min(gate_column - 1, nearest));
@@ -180,8 +181,6 @@ static int break_pitch(const std::string &cell, int64_t l_left, int64_t l_right)
     }
     throw Error(BOSK_ERR_INTERNAL, "cell " + cell + ": no strip break of up to " + std::to_string(most) + " columns fits");
 }
-
-
 
 static std::vector<Slot> slots_of(const Cell &cell, const Ordering &o) {
     std::vector<Slot> out;
@@ -230,30 +229,33 @@ static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &o
             if (gate.net != slot.net && std::abs(column - c) < gate_separation(gate.l, slot.l)) return true;
         return false;
     };
-    // the first column from c on that keeps clear of the other strip's gates of other nets
-    auto free_column = [&](const std::map<int, Gate> &other, int c, const Slot &slot) {
-        const int most = static_cast<int>(2 * other.size()) * gate_separation(2000, 2000) + 1;
-        for (int tries = 0; tries < most && blocked(other, c, slot); ++tries) ++c;
-        return c;
+    // The first column from c on where clear(c) holds. Each gate of the other strips blocks fewer than two
+    // separations of columns, so the search ends within the count below.
+    auto first_free = [&](int c, const std::function<bool(int)> &clear, const Slot &slot) {
+        const int most = static_cast<int>(2 * (taken_n.size() + taken_p.size()) + 1) * gate_separation(2000, 2000);
+        for (int tries = 0; tries < most; ++tries, ++c)
+            if (clear(c)) return c;
+        throw Error(BOSK_ERR_INTERNAL, "cell " + cell.name + ": no free gate column for net " + cell.net_names[slot.net] +
+                                           " within " + std::to_string(most) + " columns");
     };
     while (i < sn.size() || j < sp.size()) {
         int mn = i < sn.size() ? least(sn, a.n_columns, i) : INT_MAX;
         int mp = j < sp.size() ? least(sp, a.p_columns, j) : INT_MAX;
         if (i < sn.size() && j < sp.size() && sn[i].net == sp[j].net) {
-            int c = std::max(mn, mp);
-            for (int tries = 0; tries < 64 && (blocked(taken_p, c, sn[i]) || blocked(taken_n, c, sp[j])); ++tries) ++c;
+            // a gate shared by both strips keeps clear of the other nets' gates across each of them
+            int c = first_free(std::max(mn, mp), [&](int k) { return !blocked(taken_p, k, sn[i]) && !blocked(taken_n, k, sp[j]); }, sn[i]);
             a.n_columns[i] = a.p_columns[j] = c;
             taken_n[c] = {sn[i].net, sn[i].l};
             taken_p[c] = {sp[j].net, sp[j].l};
             ++i;
             ++j;
         } else if (mn <= mp) {
-            int c = free_column(taken_p, mn, sn[i]);
+            int c = first_free(mn, [&](int k) { return !blocked(taken_p, k, sn[i]); }, sn[i]);
             a.n_columns[i] = c;
             taken_n[c] = {sn[i].net, sn[i].l};
             ++i;
         } else {
-            int c = free_column(taken_n, mp, sp[j]);
+            int c = first_free(mp, [&](int k) { return !blocked(taken_n, k, sp[j]); }, sp[j]);
             a.p_columns[j] = c;
             taken_p[c] = {sp[j].net, sp[j].l};
             ++j;
