@@ -195,6 +195,13 @@ from the root of the checkout has both the kit's SG13_dev and BOSK, and a saved 
 opens with live PCells. Without the BOSK folder in ``KLAYOUT_PATH`` such
 instances open as static copies marked ``<defunct>``.
 
+The kit's SG13_dev writes preprocessed modules to fixed file names in the
+temporary folder and deletes them once loaded. Two KLayout sessions that start
+at the same moment can therefore delete each other's files, and one of them
+then starts without SG13_dev. We saw this in our package test, which now gives
+each session its own ``TMPDIR``, and a user who starts sessions together
+should do the same.
+
 The package loads the core from ``BOSK_LIB`` if it is set, else from
 ``build/core/libbosk.so`` of the checkout that holds the package, which
 ``make core`` builds. ``bosk.register()`` registers the library on its first

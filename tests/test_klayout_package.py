@@ -26,7 +26,7 @@ def kit_folder():
 
 
 class Session:
-    """klayout -zz running one script with a clean environment (PATH, HOME, PDK_ROOT and KLAYOUT_PATH only)."""
+    """klayout -zz running one script with a clean environment (PATH, HOME, PDK_ROOT, KLAYOUT_PATH and TMPDIR only)."""
 
     def __init__(self, script, home, klayout_path, result=None, **variables):
         program = shutil.which("klayout")
@@ -37,8 +37,12 @@ class Session:
         for name, value in ({**variables, "result": result} if result else variables).items():
             command += ["-rd", f"{name}={value}"]
         command += ["-r", str(script)]
+        # The kit's library writes its preprocessed modules to fixed names in the temporary folder and deletes
+        # them after loading, so two sessions that start together must not share that folder.
+        temporary = home / f"tmp_{script.stem}"
+        temporary.mkdir(exist_ok=True)
         environment = {"PATH": os.environ["PATH"], "HOME": str(home), "PDK_ROOT": os.environ["PDK_ROOT"],
-                       "KLAYOUT_PATH": klayout_path}
+                       "KLAYOUT_PATH": klayout_path, "TMPDIR": str(temporary)}
         self.process = subprocess.Popen(command, env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         text=True, cwd=home)
 
