@@ -577,14 +577,15 @@ void Cell::route() {
 
         // Wire nodes that other nets took inside a failed net's terminal box cost more in later passes, so that a
         // net with another way round, such as Metal2, leaves them to the failed one. The first pass only reorders.
-        for (auto &f : pass > 0 ? failed : std::vector<Order>{})
-            for (auto &[key, net] : owner) {
-                int kind, c, r;
-                node_of(key, kind, c, r);
-                bool wire = kind == BOSK_NODE_POLY || kind == BOSK_NODE_METAL1 || kind == BOSK_NODE_METAL2;
-                if (wire && net != f.net && !claimed.count(key) && c >= f.c0 - 1 && c <= f.c1 + 1 && r >= f.r0 - 1 && r <= f.r1 + 1)
-                    history[key] += history_step;
-            }
+        if (pass > 0)
+            for (auto &f : failed)
+                for (auto &[key, net] : owner) {
+                    int kind, c, r;
+                    node_of(key, kind, c, r);
+                    bool wire = kind == BOSK_NODE_POLY || kind == BOSK_NODE_METAL1 || kind == BOSK_NODE_METAL2;
+                    bool inside = c >= f.c0 - 1 && c <= f.c1 + 1 && r >= f.r0 - 1 && r <= f.r1 + 1;
+                    if (wire && inside && net != f.net && !claimed.count(key)) history[key] += history_step;
+                }
         order = failed;
         order.insert(order.end(), passed.begin(), passed.end());
     }

@@ -100,8 +100,8 @@ public:
     mutable BandIndex fixed_bands, routed_bands;
     std::vector<Terminal> terminals;
     std::map<long, int> owner;  // grid node key to net
-    std::map<long, int> history;
-    std::map<long, int> claimed;  // nodes claimed before routing, which a dropped route keeps  // extra cost of a wire node that blocked a net in an earlier pass
+    std::map<long, int> history;  // extra cost of a wire node that blocked a net in an earlier pass
+    std::map<long, int> claimed;  // nodes claimed before routing, which a dropped route keeps
     bool routed_ok = false;
     int metal2_wires = 0;
 
