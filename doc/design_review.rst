@@ -276,6 +276,21 @@ each piece is built.
      - Severity
      - Fix
      - Covered by
+   * - R13
+     - The latch was allowed a weak keeper for its hold loop. A keeper
+       conducts during a write, so the write is ratioed, and in this kit a
+       long lv NMOS leaks more than a short one (at tt, 178.7 pA off at
+       L 1.0 um against 16.2 pA at 0.13 um for W 0.74 um). One keeper would
+       take about two thirds of DLAT_C2MOS_X1_LL's leakage allowance.
+     - not graded
+     - DLAT_C2MOS_X1 holds with a clocked C2MOS feedback stage, as
+       sg13g2_dlhq_1 does. Its input stage conducts only while GATE is high
+       and its feedback stage only while GATE is low.
+     - ``tests/test_cells.py`` (the storage node has one stage on in each
+       phase of GATE); the ``logic`` check of ``signoff run`` on
+       DLAT_C2MOS_X1 at tt and ss. The leakage rows will cover the
+       off current when the leakage bench is built; until then they stand in
+       ``signoff/pending``.
    * - R14
      - The primitives read a bare number as um, while the kit's ``Numeric``
        reads it in metres. So ``"1e-6"``, which is 1 um in SG13_dev, was

@@ -169,6 +169,13 @@ every library cell.
      - M1.d, M2.d
    * - spacings, between nets and within one net
      - Act.b, Gat.b, Gat.d, Cnt.b, M1.b, M1.e, M2.b, V1.b
+   * - room at the cell's left and right edges
+     - half of Act.b, Gat.b, Cnt.b, M1.b, V1.b and M2.b, so that any two
+       abutted cells keep the full spacing
+
+A shape that runs the whole width of its cell, such as a rail, a tie or a
+well, is exempt from the edge room. The router keeps the same room, so it
+never lays a Via1 pad on the first or the last column.
 
 M1.e is applied beside the supply rails only, as the router applies it,
 because the rule table holds no parallel-run length. Necks and notches are
@@ -176,6 +183,20 @@ judged on rectangles, with a test of whether a corner is a corner of the
 merged layer, not on merged polygons. The check does not cover Act.c, Act.d,
 Gat.c, Gat.e, Cnt.b1, Cnt.g, Cnt.h, Cnt.j, V1.b1, M1.f and the later metal
 rules, NW.a, NW.b, pSD.a and pSD.b.
+
+Placement candidates
+--------------------
+
+The placer orders each strip's devices into diffusion runs and then gives
+the N and P gates their columns from the left. It does this twice for each
+pair of orderings. The plain form shares a column whenever the next N and P
+gates carry one net. The anchored form first matches the two strips' gate
+nets as a longest common subsequence and shares exactly those pairs, so that
+an inverter's two gates line up even where a strip must wait a column. The
+candidates are ranked by width and then by the number of gate columns, and
+the eight best are kept. A cell is routed on the best one, and on the next
+ones in turn while the route fails or the geometry guarantee refuses the
+result. The message reports the first candidate's failure.
 
 Loading in KLayout
 ------------------

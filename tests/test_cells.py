@@ -8,18 +8,37 @@ import pytest
 
 from conftest import ROOT, make_cell, recipe
 from bosk import core
+from bosk.params import ParameterError
 
 COUNTS = json.loads((ROOT / "cells" / "counts.json").read_text())
 
 
+def against_record(name, columns, metal2_wires):
+    """What differs from the recorded counts of a cell, one line each; empty when both match."""
+    record = COUNTS[name]
+    out = []
+    for what, drawn in (("columns", columns), ("metal2_wires", metal2_wires)):
+        if drawn > record[what]:
+            out.append(f"{name} needs {drawn} {what}, {record[what]} recorded")
+        elif drawn < record[what]:
+            out.append(f"{name} draws {drawn} {what}, fewer than the {record[what]} recorded; update cells/counts.json")
+    return out
+
+
 @pytest.mark.parametrize("name", sorted(COUNTS))
-def test_columns_and_metal2_within_record(name, tmpl):
+def test_columns_and_metal2_as_recorded(name, tmpl):
     r = recipe(name)
     cell = make_cell(r.NAME, r.devices(), r.PINS, tmpl)
     cell.generate()
     info = cell.info()
-    assert info.columns <= COUNTS[name]["columns"], f"{name} needs {info.columns} columns"
-    assert info.metal2_wires <= COUNTS[name]["metal2_wires"], f"{name} needs {info.metal2_wires} Metal2 wires"
+    assert against_record(name, info.columns, info.metal2_wires) == []
+
+
+@pytest.mark.parametrize("name", sorted(COUNTS))
+def test_one_more_column_or_metal2_wire_fails(name):
+    columns, wires = COUNTS[name]["columns"], COUNTS[name]["metal2_wires"]
+    assert against_record(name, columns + 1, wires) == [f"{name} needs {columns + 1} columns, {columns} recorded"]
+    assert against_record(name, columns, wires + 1) == [f"{name} needs {wires + 1} metal2_wires, {wires} recorded"]
 
 
 def test_tinv_columns_match_hand_count(tmpl):
@@ -68,3 +87,62 @@ def test_signal_pins_land_a_via(name, tmpl):
         width, height = sorted((s.x1 - s.x0, s.y1 - s.y0))
         assert width >= 210 and height >= 290
         assert width * height >= core.rule("M1_d")
+
+
+def test_mux_transmission_gates_split_their_columns(tmpl):
+    r = recipe("MUX2_X1")
+    cell = make_cell(r.NAME, r.devices(), r.PINS, tmpl)
+    cell.generate()
+    for gate in ("g0", "g1"):
+        assert cell.gate_column(f"{gate}n") != cell.gate_column(f"{gate}p")
+
+
+@pytest.mark.parametrize("name", ["MUX2_X1", "DLAT_C2MOS_X1"])
+def test_recipe_defaults_draw_the_plain_cell(name):
+    r = recipe(name)
+    plain = r.devices()
+    assert plain == r.devices(off_path_length="0.13u", off_path_stack="1")
+    assert {(d[6], d[8]) for d in plain} == {(130, 1)}
+
+
+@pytest.mark.parametrize("name, off_path", [("MUX2_X1", {"isn", "isp"}),
+                                            ("DLAT_C2MOS_X1", {"ln", "lp", "fnc", "fnd", "fpc", "fpd"})])
+def test_off_path_parameters_reach_only_the_off_path_devices(name, off_path):
+    long = recipe(name).devices(off_path_length="0.5u", off_path_stack="2")
+    assert {d[1] for d in long if (d[6], d[8]) == (500, 2)} == off_path
+    assert {d[1] for d in long if (d[6], d[8]) == (130, 1)} == {d[1] for d in long} - off_path
+
+
+@pytest.mark.parametrize("name", ["MUX2_X1", "DLAT_C2MOS_X1"])
+@pytest.mark.parametrize("parameters, refused", [
+    ({"off_path_length": "2.005u"}, "off_path_length"),
+    ({"off_path_length": "0.125u"}, "off_path_length"),
+    ({"off_path_length": "0.5"}, "off_path_length"),
+    ({"off_path_length": "long"}, "off_path_length"),
+    ({"off_path_stack": "5"}, "off_path_stack"),
+    ({"off_path_stack": "0"}, "off_path_stack"),
+])
+def test_off_path_parameter_out_of_range_is_refused(name, parameters, refused):
+    with pytest.raises(ParameterError) as error:
+        recipe(name).devices(**parameters)
+    assert str(error.value).startswith(f"{name}: parameter {refused}:")
+
+
+@pytest.mark.parametrize("name", ["MUX2_X1", "DLAT_C2MOS_X1"])
+def test_off_path_range_ends_are_accepted(name):
+    r = recipe(name)
+    for length in ("0.13u", "2u"):
+        assert r.devices(off_path_length=length)
+    assert r.devices(off_path_stack="4")
+
+
+def test_latch_storage_node_has_one_stage_on_in_each_phase():
+    # design review R13: the hold stage is clocked, so a write never fights it
+    devices = recipe("DLAT_C2MOS_X1").devices()
+    on_m = {}
+    for gate in (0, 1):
+        level = {"GATE": gate, "GB": 1 - gate}
+        on_m[gate] = sorted(d[1] for d in devices if "M" in (d[2], d[4]) and d[3] in level
+                            and level[d[3]] == (1 if d[0] == core.NMOS else 0))
+    assert on_m == {1: ["dnc", "dpc"], 0: ["fnc", "fpc"]}
+    assert not [d for d in devices if "M" in (d[2], d[4]) and d[3] not in ("GATE", "GB")]

@@ -155,7 +155,7 @@ def test_contact_on_activ_beside_gate(gap, ok):
 def test_claimed_via1_is_drawn_at_the_cut_size(tmpl):
     cell = inverter(tmpl)
     cell.place()
-    cell.claim_node("Y", core.NODE_VIA1, 2, 4)
+    cell.claim_node("Y", core.NODE_VIA1, 1, 4)
     cell.route()
     shapes = cell.shapes()
     vias = [s for s in shapes if s.layer == VIA1]
@@ -164,6 +164,40 @@ def test_claimed_via1_is_drawn_at_the_cut_size(tmpl):
     vias[0].x1 -= STEP
     vias[0].y1 -= STEP
     assert refused(shapes, "V1.a") == ["V1.a"]
+
+
+def test_router_keeps_via1_off_the_cell_edge(tmpl):
+    cell = inverter(tmpl)
+    cell.place()
+    last = cell.info().columns - 1
+    for column in (0, last):
+        with pytest.raises(core.BoskError, match="within 0.105 um of the cell edge"):
+            cell.try_node("Y", core.NODE_VIA1, column, 4)
+
+
+BOUNDARY = core.LAYER_BOUNDARY
+
+
+@pytest.mark.parametrize("layer, keep", [(METAL2, 105), (VIA1, 110), (METAL1, 90), (GATPOLY, 90), (ACTIV, 105)])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_shape_near_the_cell_edge_is_refused(layer, keep, side):
+    width, size = 4800, 400
+    x0 = keep if side == "left" else width - keep - size
+    at_keep = [box(BOUNDARY, 0, 0, width, 3780), box(layer, x0, 1000, x0 + size, 1400, "N")]
+    assert "abutment" not in findings(at_keep)
+    shift = -STEP if side == "left" else STEP
+    past = [box(BOUNDARY, 0, 0, width, 3780), box(layer, x0 + shift, 1000, x0 + size + shift, 1400, "N")]
+    assert "abutment" in findings(past)
+
+
+def test_shape_outside_the_boundary_is_refused():
+    shapes = [box(BOUNDARY, 0, 0, 4800, 3780), box(METAL1, 5000, 1000, 5400, 1400, "N")]
+    assert "abutment" in findings(shapes)
+
+
+def test_shape_across_the_whole_width_keeps_no_edge_room():
+    shapes = [box(BOUNDARY, 0, 0, 4800, 3780), box(METAL1, 0, 3630, 4800, 3930, "VDD")]
+    assert "abutment" not in findings(shapes)
 
 
 def test_small_contact_is_refused():

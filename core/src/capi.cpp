@@ -13,6 +13,7 @@ std::vector<bosk_shape> emit(const Cell &cell);
 std::string node_refusal(const Cell &cell, int net, int kind, int column, int row);
 std::vector<Shape> node_shapes(int kind, int column, int row, int net);
 std::vector<bosk_shape> emit_guaranteed(Cell &cell);
+std::vector<bosk_shape> generate(Cell &cell);
 std::vector<std::string> geometry_findings(const bosk_shape *shapes, long count);
 std::string geometry_report(const std::vector<std::string> &findings);
 }  // namespace bosk
@@ -160,9 +161,7 @@ BOSK_EXPORT bosk_status bosk_route(bosk_cell *cell) {
 BOSK_EXPORT bosk_status bosk_generate(bosk_cell *cell) {
     return guarded([&] {
         need(cell, "cell");
-        cell->cell->place();
-        cell->cell->route();
-        cell->shapes = bosk::emit_guaranteed(*cell->cell);
+        cell->shapes = bosk::generate(*cell->cell);
     });
 }
 

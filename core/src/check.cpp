@@ -119,6 +119,7 @@ public:
             for (int64_t v : {s.x0, s.y0, s.x1, s.y1})
                 if (v < -coordinate_limit || v > coordinate_limit)
                     throw Error(BOSK_ERR_ARGUMENT, where + " has a coordinate beyond " + std::to_string(coordinate_limit) + " nm");
+            if (s.layer == BOSK_LAYER_BOUNDARY) boundaries.push_back({s.x0, s.y0, s.x1, s.y1});
             int plane = plane_of(s.layer);
             if (plane < 0) continue;
             std::string net(s.net, strnlen(s.net, sizeof s.net));
@@ -129,6 +130,8 @@ public:
             hi = any ? std::max(hi, s.x1) : s.x1;
             any = true;
         }
+
+        std::sort(boundaries.begin(), boundaries.end(), [](const Rect &a, const Rect &b) { return a.x0 < b.x0; });
 
         // exact repeats add nothing to a layer, and the router's fills lay many
         for (auto &v : items) {
@@ -159,6 +162,7 @@ public:
 
     std::vector<Item> items[planes];
     std::vector<std::string> names;
+    std::vector<Rect> boundaries;  // sorted by x0 once read
 
     const Rect &rect(int plane, int k) const { return items[plane][k].rect; }
 
@@ -259,6 +263,7 @@ public:
         cuts_apart(cont, Cnt_b, "Cnt.b", "Cnt.a", Cnt_a);
         cuts_apart(via1, V1_b, "V1.b", "V1.a", V1_a);
         poly_to_activ();
+        edges();
     }
 
 private:
@@ -576,6 +581,40 @@ private:
             });
     }
 
+    // Shapes short of their cell's width keep half their layer's spacing from its left and right edges. A shape
+    // belongs to the boundary that holds its centre; with no boundary in the list there is no edge to keep.
+    void edges() {
+        const auto &cells = g_.boundaries;
+        if (cells.empty()) return;
+        const std::pair<int, int> kinds[] = {{activ, BOSK_LAYER_ACTIV}, {gatpoly, BOSK_LAYER_GATPOLY}, {cont, BOSK_LAYER_CONT},
+                                             {metal1, BOSK_LAYER_METAL1}, {via1, BOSK_LAYER_VIA1}, {metal2, BOSK_LAYER_METAL2}};
+        for (auto [plane, layer] : kinds) {
+            int64_t keep = edge_keep(layer);
+            for (const Item &item : g_.items[plane]) {
+                if (f_.full()) return;
+                const Rect &r = item.rect;
+                double x = cx(r), y = cy(r);
+                auto after = std::upper_bound(cells.begin(), cells.end(), x, [](double v, const Rect &b) { return v < b.x0; });
+                const Rect *b = nullptr;
+                for (auto it = after; it != cells.begin() && !b;) {
+                    --it;
+                    if (x <= it->x1 && y >= it->y0 && y <= it->y1) b = &*it;
+                    if (after - it > 64) break;
+                }
+                if (!b) {
+                    f_.add("abutment", std::string(plane_name[plane]) + " lies outside every cell boundary", x, y);
+                    continue;
+                }
+                if (r.x0 <= b->x0 && r.x1 >= b->x1) continue;
+                int64_t room = std::min(r.x0 - b->x0, b->x1 - r.x1);
+                if (room < keep)
+                    f_.add("abutment", std::string(plane_name[plane]) + " is " + um(static_cast<double>(room)) + " um from the cell edge, needs " +
+                                           um(static_cast<double>(keep)) + " um so that abutted cells keep the spacing",
+                           x, y);
+            }
+        }
+    }
+
     // GatPoly keeps Gat.d from every Activ piece that it does not cross
     void poly_to_activ() {
         std::vector<int> piece = g_.pieces(activ);
@@ -627,6 +666,29 @@ std::vector<bosk_shape> emit_guaranteed(Cell &cell) {
     } catch (...) {
         cell.drop_route();
         throw;
+    }
+}
+
+// Place, route and check on the best placement, then on the next ones while routing fails or the geometry
+// guarantee refuses the result. The first placement's failure is the one reported.
+std::vector<bosk_shape> generate(Cell &cell) {
+    cell.place();
+    std::string first;
+    bosk_status first_status = BOSK_OK;
+    for (size_t k = 0;; ++k) {
+        try {
+            cell.route();
+            return emit_guaranteed(cell);
+        } catch (const Error &e) {
+            if (e.status != BOSK_ERR_ROUTE && e.status != BOSK_ERR_RULE) throw;
+            if (first.empty()) {
+                first = e.what();
+                first_status = e.status;
+            }
+            if (k + 1 >= cell.placements.size())
+                throw Error(first_status, first + (k ? "\n  and the next " + std::to_string(k) + " placements fail as well" : ""));
+        }
+        cell.take_placement(k + 1);
     }
 }
 

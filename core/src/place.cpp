@@ -4,6 +4,8 @@
 #include <algorithm>
 #include <climits>
 #include <functional>
+#include <set>
+#include <tuple>
 
 #include "rules.hpp"
 #include "symbolic.hpp"
@@ -16,6 +18,8 @@ using namespace rules;
 
 constexpr long search_limit = 20000;
 constexpr size_t orderings_kept = 48;
+// placements that place_and_route tries in turn while routing fails
+constexpr size_t placements_kept = 8;
 
 bool pure_series(const Cell &cell, int net) {
     if (net <= 1) return false;
@@ -210,8 +214,38 @@ struct Assignment {
     int gate_columns = INT_MAX;
 };
 
-static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &op) {
+// Pairs of N and P slots whose gates may share a column: a longest common subsequence of the two strips' gate
+// nets, so that inverters and other shared gates line up instead of crossing
+static std::vector<int> anchors_of(const std::vector<Slot> &sn, const std::vector<Slot> &sp) {
+    const size_t n = sn.size(), p = sp.size();
+    std::vector<std::vector<int>> common(n + 1, std::vector<int>(p + 1, 0));
+    for (size_t i = n; i-- > 0;)
+        for (size_t j = p; j-- > 0;)
+            common[i][j] = sn[i].net == sp[j].net ? common[i + 1][j + 1] + 1 : std::max(common[i + 1][j], common[i][j + 1]);
+    std::vector<int> partner(n, -1);
+    for (size_t i = 0, j = 0; i < n && j < p;) {
+        if (sn[i].net == sp[j].net) {
+            partner[i++] = static_cast<int>(j++);
+        } else if (common[i + 1][j] >= common[i][j + 1]) {
+            ++i;
+        } else {
+            ++j;
+        }
+    }
+    return partner;
+}
+
+// Gate columns for one ordering of each strip, slot by slot from the left. The plain form shares a column
+// whenever the next N and P gates carry one net. The anchored form shares exactly the anchor pairs and lets a
+// strip wait for its partner, which can align gates at the cost of width.
+static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &op, bool anchored) {
     std::vector<Slot> sn = slots_of(cell, on), sp = slots_of(cell, op);
+    std::vector<int> partner_n(sn.size(), -1), partner_p(sp.size(), -1);
+    if (anchored) {
+        partner_n = anchors_of(sn, sp);
+        for (size_t i = 0; i < sn.size(); ++i)
+            if (partner_n[i] >= 0) partner_p[partner_n[i]] = static_cast<int>(i);
+    }
     Assignment a;
     a.n_columns.assign(sn.size(), -1);
     a.p_columns.assign(sp.size(), -1);
@@ -241,7 +275,16 @@ static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &o
     while (i < sn.size() || j < sp.size()) {
         int mn = i < sn.size() ? least(sn, a.n_columns, i) : INT_MAX;
         int mp = j < sp.size() ? least(sp, a.p_columns, j) : INT_MAX;
-        if (i < sn.size() && j < sp.size() && sn[i].net == sp[j].net) {
+        bool together = i < sn.size() && j < sp.size() &&
+                        (anchored ? partner_n[i] == static_cast<int>(j) : sn[i].net == sp[j].net);
+        // an anchored slot waits while the other strip places the slots ahead of its partner
+        if (!together && anchored) {
+            if (i < sn.size() && partner_n[i] >= 0) mn = INT_MAX;
+            if (j < sp.size() && partner_p[j] >= 0) mp = INT_MAX;
+            if (mn == INT_MAX && mp == INT_MAX)
+                throw Error(BOSK_ERR_INTERNAL, "cell " + cell.name + ": gate anchors of the two strips cross");
+        }
+        if (together) {
             // a gate shared by both strips keeps clear of the other nets' gates across each of them
             int c = first_free(std::max(mn, mp), [&](int k) { return !blocked(taken_p, k, sn[i]) && !blocked(taken_n, k, sp[j]); }, sn[i]);
             a.n_columns[i] = a.p_columns[j] = c;
@@ -292,29 +335,61 @@ void Cell::place() {
         if (options[t].empty()) throw Error(BOSK_ERR_INTERNAL, "cell " + name + ": no diffusion ordering was found within the search limit");
     }
 
-    Assignment best;
-    size_t best_n = 0, best_p = 0;
+    // narrowest first, then fewest gate columns, then the order found; equal column sets are kept once
+    struct Option {
+        Assignment assignment;
+        size_t n, p;
+    };
+    std::vector<Option> found;
     for (size_t a = 0; a < options[0].size(); ++a)
-        for (size_t b = 0; b < options[1].size(); ++b) {
-            Assignment x = assign(*this, options[0][a], options[1][b]);
-            if (x.width < best.width || (x.width == best.width && x.gate_columns < best.gate_columns)) {
-                best = x;
-                best_n = a;
-                best_p = b;
-            }
-        }
+        for (size_t b = 0; b < options[1].size(); ++b)
+            for (bool anchored : {false, true}) found.push_back({assign(*this, options[0][a], options[1][b], anchored), a, b});
+    std::stable_sort(found.begin(), found.end(), [](const Option &x, const Option &y) {
+        return std::tie(x.assignment.width, x.assignment.gate_columns) < std::tie(y.assignment.width, y.assignment.gate_columns);
+    });
 
+    placements.clear();
+    std::set<std::string> seen;
+    for (auto &o : found) {
+        if (placements.size() == placements_kept) break;
+        Placement pl;
+        pl.runs[0] = options[0][o.n].runs;
+        pl.runs[1] = options[1][o.p].runs;
+        const std::vector<int> *columns_of[2] = {&o.assignment.n_columns, &o.assignment.p_columns};
+        std::string signature;
+        for (int t = 0; t < 2; ++t) {
+            size_t k = 0;
+            for (auto &r : pl.runs[t]) {
+                for (size_t g = 0; g < r.segments.size(); ++g) {
+                    r.columns.push_back((*columns_of[t])[k++]);
+                    signature += std::to_string(r.segments[g]) + (r.flipped[g] ? "f" : "") + "@" + std::to_string(r.columns.back()) + ",";
+                }
+                signature += "|";
+            }
+            signature += "/";
+        }
+        if (!seen.insert(signature).second) continue;
+        pl.columns = o.assignment.width;
+        placements.push_back(std::move(pl));
+    }
+    take_placement(0);
+}
+
+void Cell::take_placement(size_t k) {
+    if (k >= placements.size()) throw Error(BOSK_ERR_STATE, "cell " + name + " has no placement " + std::to_string(k));
+    routed.clear();
+    routed_bands.reset();
+    owner.clear();
+    history.clear();
+    claimed.clear();
+    routed_ok = false;
+    metal2_wires = 0;
+    placement = k;
     strips[0].type = BOSK_NMOS;
-    strips[0].runs = options[0][best_n].runs;
+    strips[0].runs = placements[k].runs[0];
     strips[1].type = BOSK_PMOS;
-    strips[1].runs = options[1][best_p].runs;
-    size_t k = 0;
-    for (auto &r : strips[0].runs)
-        for (size_t g = 0; g < r.segments.size(); ++g) r.columns.push_back(best.n_columns[k++]);
-    k = 0;
-    for (auto &r : strips[1].runs)
-        for (size_t g = 0; g < r.segments.size(); ++g) r.columns.push_back(best.p_columns[k++]);
-    columns = best.width;
+    strips[1].runs = placements[k].runs[1];
+    columns = placements[k].columns;
     placed = true;
     lay_fixed();
 }

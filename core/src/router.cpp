@@ -117,7 +117,14 @@ static std::string conflict(const Cell &cell, const std::vector<Shape> &candidat
     update(cell.routed_bands, cell.routed);
     const std::pair<const std::vector<Shape> *, const BandIndex *> sets[2] = {{&cell.fixed, &cell.fixed_bands},
                                                                              {&cell.routed, &cell.routed_bands}};
+    const int64_t width = column_pitch * cell.columns;
     for (const Shape &c : candidates) {
+        int64_t keep = edge_keep(c.layer);
+        if (keep && (c.rect.x0 < keep || c.rect.x1 > width - keep)) {
+            char buf[96];
+            snprintf(buf, sizeof buf, " is within %.3f um of the cell edge, which abutment needs", keep / 1000.0);
+            return std::string(tag_name(c.tag)) + buf;
+        }
         // a shape sits in every band within look_around of it, so the bands under the candidate hold its neighbours
         for (int band = band_of(c.rect.x0); band <= band_of(c.rect.x1); ++band)
             for (auto [set, index] : sets) {

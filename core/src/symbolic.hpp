@@ -38,6 +38,12 @@ struct Strip {
     std::vector<Run> runs;
 };
 
+// A placement: both strips' runs with their gate columns, and the cell's width in columns
+struct Placement {
+    std::vector<Run> runs[2];
+    int columns = 0;
+};
+
 enum class Tag { none, rail, tie, activ, gate, end_contact, diffusion_contact, poly_pad, cont_pad, via_pad, pin, wire, stub };
 
 const char *tag_name(Tag t);
@@ -89,6 +95,8 @@ public:
 
     // placement
     bool placed = false;
+    std::vector<Placement> placements;  // best first
+    size_t placement = 0;
     Strip strips[2];
     int columns = 0;
     int64_t n_top = 0, p_bottom = 0;
@@ -111,6 +119,7 @@ public:
     void add_pin(const std::string &n);
 
     void place();
+    void take_placement(size_t k);
     void lay_fixed();
     void route();
     void drop_route();
@@ -124,6 +133,21 @@ int64_t pmos_bottom(const bosk_template &tmpl);
 // Narrowest device and widest finger of a type that the template's strips hold
 int64_t least_width();
 int64_t widest_finger(const bosk_template &tmpl, int type);
+
+// Room that a shape of a layer keeps from the cell's left and right edges, so that any two abutted cells keep
+// the layer's spacing: half of it, rounded up. Shapes that run the whole width, such as rails, are exempt.
+inline int64_t edge_keep(int layer) {
+    using namespace rules;
+    switch (layer) {
+    case BOSK_LAYER_ACTIV: return (Act_b + 1) / 2;
+    case BOSK_LAYER_GATPOLY: return (Gat_b + 1) / 2;
+    case BOSK_LAYER_CONT: return (Cnt_b + 1) / 2;
+    case BOSK_LAYER_METAL1: return (M1_b + 1) / 2;
+    case BOSK_LAYER_VIA1: return (V1_b + 1) / 2;
+    case BOSK_LAYER_METAL2: return (Mn_b + 1) / 2;
+    default: return 0;
+    }
+}
 
 long node_key(int kind, int column, int row);
 void node_of(long key, int &kind, int &column, int &row);

@@ -78,6 +78,21 @@ class Sizes:
         check_width("wp", wp, self.wp, PMOS, self.fingers, limits)
 
 
+def off_path(cell, wn, wp, length, stack):
+    """Sizes of a recipe's off-path devices, which a low-leakage variant draws longer or stacked. A length or
+    stack outside the primitives' range is refused with the cell and the recipe parameter named."""
+    limits = Limits()
+    try:
+        l = length_nm("off_path_length", length)
+        if not limits.least_length <= l <= limits.longest_length:
+            raise ParameterError(f"parameter off_path_length: {microns(l)} um is outside {limits.describe('l')}"
+                                 + bare_number_hint("off_path_length", length))
+        count("off_path_stack", stack, 1, MOST_STACK)
+        return Sizes(wn=wn, wp=wp, l=length, stack=stack)
+    except ParameterError as error:
+        raise ParameterError(f"{cell}: {error}") from None
+
+
 def inv(prefix, a, y, sizes):
     return [
         (NMOS, f"{prefix}n", y, a, "VSS", sizes.wn, sizes.l, sizes.fingers, sizes.stack),
