@@ -146,3 +146,12 @@ def test_latch_storage_node_has_one_stage_on_in_each_phase():
                             and level[d[3]] == (1 if d[0] == core.NMOS else 0))
     assert on_m == {1: ["dnc", "dpc"], 0: ["fnc", "fpc"]}
     assert not [d for d in devices if "M" in (d[2], d[4]) and d[3] not in ("GATE", "GB")]
+
+
+def test_latch_with_long_stacked_loop_draws_on_a_later_placement(tmpl):
+    # The best placement of this variant leaves a GatPoly notch on net MB that no fill can close; the geometry
+    # guarantee refuses it and the next placement is taken.
+    r = recipe("DLAT_C2MOS_X1")
+    cell = make_cell(r.NAME, r.devices(off_path_length="0.5u", off_path_stack="4"), r.PINS, tmpl)
+    cell.generate()
+    assert cell.info().columns > COUNTS["DLAT_C2MOS_X1"]["columns"]
