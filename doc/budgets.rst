@@ -33,8 +33,8 @@ Measured
 
 These are the stage times that ``.ci/run`` printed under
 ``taskset -c 0,1 bash .ci/run`` with an empty HOME, for a clean clone of the
-commit "Router negotiates crossings over passes, runs never start inside a
-stack, a refused route keeps the claimed nodes". Only the stages built so far
+commit "A latch variant that needs a later placement draws", with TINV_X1,
+MUX2_X1 and DLAT_C2MOS_X1 in the library. Only the stages built so far
 are timed, and the open stages stand in ``signoff/pending`` as
 ``plan:budget:ci_two_cores``.
 
@@ -44,10 +44,10 @@ are timed, and the open stages stand in ``signoff/pending`` as
    * - stage
      - time
    * - install
-     - 12 s
+     - 10 s
    * - ``make test`` (core build and pytest)
      - 64 s
    * - ``make`` (layouts, LEF and ``signoff run`` with its faults)
-     - 49 s
+     - 75 s
    * - whole run
-     - 125 s
+     - 149 s
