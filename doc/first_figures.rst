@@ -36,11 +36,11 @@ kit's LEF.
      - DLAT_C2MOS_X1
    * - width
      - 7 sites, 3.36 um
-     - 15 sites, 7.20 um
+     - 14 sites, 6.72 um
      - 15 sites, 7.20 um
    * - area
      - 12.70 um2
-     - 27.22 um2
+     - 25.40 um2
      - 27.22 um2
    * - kit cell
      - sg13g2_einvn_2
@@ -52,20 +52,20 @@ kit's LEF.
      - 30.84 um2
    * - share of the kit cell's area
      - 78%
-     - 150%
+     - 140%
      - 88%
    * - columns with a gate
      - 4
-     - 7
+     - 10
      - 9
    * - Metal2 wires
      - 0
      - 2
      - 4
    * - core layout time
-     - 1.9 ms
-     - 7.4 ms
-     - 42.8 ms
+     - 4.2 ms
+     - 315.2 ms
+     - 595.8 ms
 
 The hand count gives the same width. The enable inverter's gates sit on
 column 1 and the supply contacts on column 2. The N stack's gates sit on
@@ -74,15 +74,20 @@ carry gates of two different nets (EN and ENB). The right end contact needs
 one more column, so the cell is seven sites wide. ``tests/test_cells.py``
 holds this count.
 
-MUX2_X1 is 9.07 um2 (50%) larger than sg13g2_mux2_1. Each strip holds six
+The core routes every placement of the least width and keeps the one with
+the fewest Metal2 wires (the document "PCell library", section "Placement
+candidates"). Most of the time of MUX2_X1 and DLAT_C2MOS_X1 goes into
+candidates whose route fails after all its passes.
+
+MUX2_X1 is 7.26 um2 (40%) larger than sg13g2_mux2_1. Each strip holds six
 gates, and every diffusion node between them is contacted, so each gate
 costs two columns at our contacted pitch of 0.96 um, where the kit's is
 0.51 um. Six gates, the first column and the right end pad make 13 columns.
-The other two columns come from the transmission gates: in the N strip the
-gate next to A0B is SB and in the P strip it is S, so the two strips cannot
-share those columns, and the N strip waits two columns for the P strip
-before the A1 inverter, whose gates then line up. The kit's mux uses
-clocked stacks instead, with uncontacted series nodes.
+The fourteenth comes from the transmission gates. Their N devices take S
+and SB in the opposite order to their P devices, so the strips cannot share
+those columns, and the P strip's gates from the first transmission gate on
+sit one column right of the N strip's. The kit's mux uses clocked stacks instead, whose series nodes
+need no contact.
 
 DLAT_C2MOS_X1 is 3.63 um2 (12%) smaller than sg13g2_dlhq_1. The kit cell has
 an input inverter on D and two GATE inverters, which our latch does without.
@@ -98,7 +103,7 @@ Sign-off
 
 ``signoff run signoff/bosk.toml`` in ``make`` passes drc, abutment, lvs, pex,
 lef, original, logic and rebuilt for all three cells. It reports an area of
-12.701 um2 for TINV_X1 and 27.216 um2 for each of MUX2_X1 and
-DLAT_C2MOS_X1, and 1.678 fF, 4.495 fF and 5.409 fF of extracted wiring
+12.701 um2 for TINV_X1, 25.402 um2 for MUX2_X1 and 27.216 um2 for
+DLAT_C2MOS_X1, and 1.678 fF, 4.584 fF and 5.409 fF of extracted wiring
 capacitance. Nothing has been characterised yet, so there is no delay, power
 or leakage figure.

@@ -188,15 +188,20 @@ Placement candidates
 --------------------
 
 The placer orders each strip's devices into diffusion runs and then gives
-the N and P gates their columns from the left. It does this twice for each
-pair of orderings. The plain form shares a column whenever the next N and P
-gates carry one net. The anchored form first matches the two strips' gate
-nets as a longest common subsequence and shares exactly those pairs, so that
-an inverter's two gates line up even where a strip must wait a column. The
-candidates are ranked by width and then by the number of gate columns, and
-the eight best are kept. A cell is routed on the best one, and on the next
-ones in turn while the route fails or the geometry guarantee refuses the
-result. The message reports the first candidate's failure.
+the N and P gates their columns from the left. It does this three times for
+each pair of orderings. The first form shares a column whenever the next N
+and P gates carry one net. The second shares only where that makes neither
+strip wait. The third first matches the two strips' gate nets as a longest
+common subsequence and shares exactly those pairs, so that an inverter's two
+gates line up even where a strip must wait a column. The candidates are
+ranked by width and then by the number of gate columns, and the eight best
+are kept.
+
+The core routes every candidate of the least width and keeps the one with the
+fewest Metal2 wires, the first of them on a tie. A candidate whose route
+fails, or which the geometry guarantee refuses, is passed over, and a wider
+candidate is tried only when all narrower ones fail. Where none succeeds, the
+message reports the first candidate's failure.
 
 Loading in KLayout
 ------------------

@@ -120,7 +120,7 @@ MACRO MUX2_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN MUX2_X1 0 0 ;
-  SIZE 7.2 BY 3.78 ;
+  SIZE 6.72 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A0
@@ -128,7 +128,7 @@ MACRO MUX2_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.535 1.52 1.825 1.84 ;
+        RECT 4.415 1.52 4.705 1.84 ;
     END
   END A0
   PIN A1
@@ -136,7 +136,7 @@ MACRO MUX2_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.375 1.52 5.665 1.84 ;
+        RECT 1.535 1.52 1.825 1.84 ;
     END
   END A1
   PIN S
@@ -144,7 +144,10 @@ MACRO MUX2_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.575 1.52 0.865 1.84 ;
+        RECT 2.495 1.52 2.785 1.6 ;
+        RECT 2.495 1.6 3.95 1.76 ;
+        RECT 2.495 1.76 2.785 1.84 ;
+        RECT 3.95 1.55 4.21 1.81 ;
     END
   END S
   PIN X
@@ -152,11 +155,11 @@ MACRO MUX2_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.655 0.73 7.04 1.33 ;
-        RECT 6.655 2.15 6.88 3.09 ;
-        RECT 6.815 1.52 7.105 1.84 ;
-        RECT 6.88 1.33 7.04 1.52 ;
-        RECT 6.88 1.84 7.04 3.09 ;
+        RECT 0.095 0.68 0.32 1 ;
+        RECT 0.16 1 0.32 2.15 ;
+        RECT 0.16 2.15 0.545 3.09 ;
+        RECT 0.32 0.68 0.385 1.33 ;
+        RECT 0.385 0.73 0.545 1.33 ;
     END
   END X
   PIN VDD
@@ -165,9 +168,12 @@ MACRO MUX2_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 7.2 4 ;
-        RECT 1.12 2.18 1.28 3.56 ;
-        RECT 5.92 2.18 6.08 3.56 ;
+        RECT 0 3.56 6.72 4 ;
+        RECT 1.12 2.18 1.28 2.6 ;
+        RECT 1.12 2.6 1.28 2.78 ;
+        RECT 1.28 2.44 1.76 2.6 ;
+        RECT 1.6 2.6 1.76 3.56 ;
+        RECT 5.44 2.18 5.6 3.56 ;
     END
   END VDD
   PIN VSS
@@ -176,47 +182,47 @@ MACRO MUX2_X1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 7.2 0.22 ;
+        RECT 0 -0.22 6.72 0.22 ;
         RECT 1.12 0.22 1.28 1.255 ;
-        RECT 5.92 0.22 6.08 1.255 ;
+        RECT 4.96 0.22 5.12 1.255 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.16 0.76 0.575 0.985 ;
-      RECT 0.16 0.985 0.545 1.255 ;
-      RECT 0.16 1.255 0.32 2.18 ;
-      RECT 0.16 2.18 0.545 2.78 ;
-      RECT 0.575 0.695 0.865 0.985 ;
+      RECT 0.56 1.535 0.88 1.825 ;
       RECT 2.08 0.69 2.24 2.78 ;
-      RECT 2.495 0.695 2.785 0.985 ;
-      RECT 2.51 1.55 2.77 1.6 ;
-      RECT 2.51 1.6 4.43 1.76 ;
-      RECT 2.51 1.76 2.77 1.81 ;
-      RECT 2.56 0.985 2.72 1.55 ;
-      RECT 3.04 0.73 3.2 1.18 ;
-      RECT 3.04 1.18 3.455 1.34 ;
-      RECT 3.455 1.115 3.745 1.405 ;
-      RECT 3.935 1.955 4.225 2.245 ;
-      RECT 4 0.69 4.16 1.34 ;
-      RECT 4 2.245 4.16 3.03 ;
-      RECT 4.16 1.18 4.96 1.34 ;
-      RECT 4.43 1.55 4.69 1.81 ;
-      RECT 4.96 1.18 5.12 2.78 ;
-      RECT 5.855 1.535 6.145 1.6 ;
-      RECT 5.855 1.6 6.35 1.76 ;
-      RECT 5.855 1.76 6.145 1.825 ;
-      RECT 6.35 1.55 6.61 1.81 ;
+      RECT 2.975 1.115 3.265 1.405 ;
+      RECT 2.975 1.955 3.265 2.18 ;
+      RECT 2.975 2.18 3.265 2.245 ;
+      RECT 3.04 0.73 3.2 1.115 ;
+      RECT 3.265 2.02 3.68 2.18 ;
+      RECT 3.52 2.18 3.68 3.03 ;
+      RECT 4 0.69 4.16 0.76 ;
+      RECT 4 0.76 4.415 0.92 ;
+      RECT 4 0.92 4.16 1.255 ;
+      RECT 4.415 0.695 4.705 0.985 ;
+      RECT 4.48 2.02 4.64 2.78 ;
+      RECT 4.64 2.02 4.96 2.18 ;
+      RECT 4.895 1.535 5.185 1.825 ;
+      RECT 4.96 1.825 5.12 2.18 ;
+      RECT 5.695 0.995 5.92 1.255 ;
+      RECT 5.92 0.76 6.35 0.92 ;
+      RECT 5.92 0.92 6.08 1.76 ;
+      RECT 6.08 1.6 6.56 1.76 ;
+      RECT 6.175 2.18 6.56 2.78 ;
+      RECT 6.35 0.71 6.61 0.97 ;
+      RECT 6.4 1.76 6.56 2.18 ;
     LAYER Metal2 ;
-      RECT 0.575 0.695 0.865 0.74 ;
-      RECT 0.575 0.74 2.495 0.94 ;
-      RECT 0.575 0.94 0.865 0.985 ;
-      RECT 2.495 0.695 2.785 0.985 ;
-      RECT 3.455 1.115 3.745 1.405 ;
-      RECT 3.5 1.405 3.745 1.58 ;
-      RECT 3.5 1.58 5.855 1.78 ;
-      RECT 3.935 1.78 4.225 2.245 ;
-      RECT 5.855 1.535 6.145 1.825 ;
+      RECT 0.575 1.535 0.865 1.825 ;
+      RECT 0.62 1.16 2.975 1.36 ;
+      RECT 0.62 1.36 0.865 1.535 ;
+      RECT 2.975 1.115 3.265 1.405 ;
+      RECT 2.975 1.955 3.265 2.245 ;
+      RECT 3.02 1.405 3.22 1.955 ;
+      RECT 4.415 0.695 4.705 0.985 ;
+      RECT 4.46 0.985 4.66 1.58 ;
+      RECT 4.46 1.58 4.895 1.78 ;
+      RECT 4.895 1.535 5.185 1.825 ;
   END
 END MUX2_X1
 

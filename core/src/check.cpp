@@ -669,27 +669,41 @@ std::vector<bosk_shape> emit_guaranteed(Cell &cell) {
     }
 }
 
-// Place, route and check on the best placement, then on the next ones while routing fails or the geometry
-// guarantee refuses the result. The first placement's failure is the one reported.
+// Place, route and check each placement of the least width in turn, and keep the one with the fewest Metal2
+// wires, the first of them on a tie. A wider placement is tried only where every narrower one fails to route
+// or is refused by the geometry guarantee. The first placement's failure is the one reported.
 std::vector<bosk_shape> generate(Cell &cell) {
     cell.place();
     std::string first;
     bosk_status first_status = BOSK_OK;
-    for (size_t k = 0;; ++k) {
+    size_t best = cell.placements.size();
+    int best_columns = 0, best_wires = 0;
+    for (size_t k = 0; k < cell.placements.size(); ++k) {
+        if (best < cell.placements.size() && cell.placements[k].columns > best_columns) break;
+        if (k > 0) cell.take_placement(k);
         try {
             cell.route();
-            return emit_guaranteed(cell);
+            emit_guaranteed(cell);
+            if (best == cell.placements.size() || cell.metal2_wires < best_wires) {
+                best = k;
+                best_columns = cell.placements[k].columns;
+                best_wires = cell.metal2_wires;
+            }
         } catch (const Error &e) {
             if (e.status != BOSK_ERR_ROUTE && e.status != BOSK_ERR_RULE) throw;
             if (first.empty()) {
                 first = e.what();
                 first_status = e.status;
             }
-            if (k + 1 >= cell.placements.size())
-                throw Error(first_status, first + (k ? "\n  and the next " + std::to_string(k) + " placements fail as well" : ""));
         }
-        cell.take_placement(k + 1);
     }
+    if (best == cell.placements.size()) {
+        size_t others = cell.placements.size() - 1;
+        throw Error(first_status, first + (others ? "\n  and the next " + std::to_string(others) + " placements fail as well" : ""));
+    }
+    cell.take_placement(best);
+    cell.route();
+    return emit_guaranteed(cell);
 }
 
 }  // namespace bosk

@@ -235,10 +235,14 @@ static std::vector<int> anchors_of(const std::vector<Slot> &sn, const std::vecto
     return partner;
 }
 
-// Gate columns for one ordering of each strip, slot by slot from the left. The plain form shares a column
-// whenever the next N and P gates carry one net. The anchored form shares exactly the anchor pairs and lets a
-// strip wait for its partner, which can align gates at the cost of width.
-static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &op, bool anchored) {
+// How the two strips share gate columns: whenever the next N and P gates carry one net; only where that costs
+// neither strip a wait; or exactly at the anchor pairs, where a strip waits for its partner, which can align
+// gates at the cost of width
+enum class Sharing { next, free, anchored };
+
+// Gate columns for one ordering of each strip, slot by slot from the left
+static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &op, Sharing sharing) {
+    const bool anchored = sharing == Sharing::anchored;
     std::vector<Slot> sn = slots_of(cell, on), sp = slots_of(cell, op);
     std::vector<int> partner_n(sn.size(), -1), partner_p(sp.size(), -1);
     if (anchored) {
@@ -276,7 +280,7 @@ static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &o
         int mn = i < sn.size() ? least(sn, a.n_columns, i) : INT_MAX;
         int mp = j < sp.size() ? least(sp, a.p_columns, j) : INT_MAX;
         bool together = i < sn.size() && j < sp.size() &&
-                        (anchored ? partner_n[i] == static_cast<int>(j) : sn[i].net == sp[j].net);
+                        (anchored ? partner_n[i] == static_cast<int>(j) : sn[i].net == sp[j].net && (sharing == Sharing::next || mn == mp));
         // an anchored slot waits while the other strip places the slots ahead of its partner
         if (!together && anchored) {
             if (i < sn.size() && partner_n[i] >= 0) mn = INT_MAX;
@@ -343,7 +347,8 @@ void Cell::place() {
     std::vector<Option> found;
     for (size_t a = 0; a < options[0].size(); ++a)
         for (size_t b = 0; b < options[1].size(); ++b)
-            for (bool anchored : {false, true}) found.push_back({assign(*this, options[0][a], options[1][b], anchored), a, b});
+            for (Sharing sharing : {Sharing::next, Sharing::free, Sharing::anchored})
+                found.push_back({assign(*this, options[0][a], options[1][b], sharing), a, b});
     std::stable_sort(found.begin(), found.end(), [](const Option &x, const Option &y) {
         return std::tie(x.assignment.width, x.assignment.gate_columns) < std::tie(y.assignment.width, y.assignment.gate_columns);
     });
