@@ -33,8 +33,9 @@ Measured
 
 These are the stage times that ``.ci/run`` printed under
 ``taskset -c 0,1 bash .ci/run`` with an empty HOME, for a clean clone of the
-commit "A latch variant that needs a later placement draws", with TINV_X1,
-MUX2_X1 and DLAT_C2MOS_X1 in the library. Only the stages built so far
+commit "Placement that shares gate columns only without a wait; the
+least-width placement with the fewest Metal2 wires is kept; MUX2_X1 at 14
+sites", with TINV_X1, MUX2_X1 and DLAT_C2MOS_X1 in the library. Only the stages built so far
 are timed, and the open stages stand in ``signoff/pending`` as
 ``plan:budget:ci_two_cores``.
 
@@ -44,10 +45,10 @@ are timed, and the open stages stand in ``signoff/pending`` as
    * - stage
      - time
    * - install
-     - 10 s
+     - 9 s
    * - ``make test`` (core build and pytest)
-     - 64 s
+     - 69 s
    * - ``make`` (layouts, LEF and ``signoff run`` with its faults)
-     - 75 s
+     - 66 s
    * - whole run
-     - 149 s
+     - 144 s
