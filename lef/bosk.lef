@@ -2,6 +2,174 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 
+MACRO DFF_TGMS_X1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN DFF_TGMS_X1 0 0 ;
+  SIZE 12.96 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.495 1.52 2.785 1.84 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.575 1.52 0.865 1.84 ;
+    END
+  END CLK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 12.415 0.73 12.8 1.33 ;
+        RECT 12.415 2.15 12.64 3.09 ;
+        RECT 12.575 1.52 12.865 1.84 ;
+        RECT 12.64 1.33 12.8 1.52 ;
+        RECT 12.64 1.84 12.8 3.09 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 12.96 4 ;
+        RECT 1.12 2.15 1.28 3.56 ;
+        RECT 2.495 3.215 2.785 3.56 ;
+        RECT 6.4 2.14 6.56 3.56 ;
+        RECT 10.24 2.14 10.4 3.56 ;
+        RECT 11.68 2.15 12.065 3.09 ;
+        RECT 11.68 3.09 11.84 3.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 12.96 0.22 ;
+        RECT 1.12 0.22 1.28 1.33 ;
+        RECT 2.56 1.06 3.2 1.34 ;
+        RECT 3.04 0.22 3.2 1.06 ;
+        RECT 6.4 0.22 6.56 1.32 ;
+        RECT 10.24 0.22 10.4 1.32 ;
+        RECT 11.68 0.22 11.84 0.73 ;
+        RECT 11.68 0.73 12.065 1.33 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.16 0.73 0.575 0.985 ;
+      RECT 0.16 0.985 0.545 1.33 ;
+      RECT 0.16 1.33 0.32 2.15 ;
+      RECT 0.16 2.15 0.545 3.09 ;
+      RECT 0.575 0.695 0.865 0.985 ;
+      RECT 1.055 1.535 1.345 1.6 ;
+      RECT 1.055 1.6 1.55 1.76 ;
+      RECT 1.055 1.76 1.345 1.825 ;
+      RECT 1.55 1.55 1.81 1.81 ;
+      RECT 1.855 0.73 2.015 0.985 ;
+      RECT 1.855 0.985 2.24 1.33 ;
+      RECT 1.855 2.15 2.08 2.86 ;
+      RECT 1.855 2.86 4.43 3.02 ;
+      RECT 1.855 3.02 2.24 3.09 ;
+      RECT 2.015 0.695 2.305 0.985 ;
+      RECT 2.08 1.33 2.24 2.86 ;
+      RECT 2.495 2.375 2.56 2.665 ;
+      RECT 2.56 2.08 2.945 2.68 ;
+      RECT 3.52 0.755 3.68 2.68 ;
+      RECT 3.95 1.55 4.21 1.6 ;
+      RECT 3.95 1.6 5.39 1.76 ;
+      RECT 3.95 1.76 4.21 1.81 ;
+      RECT 4.415 1.115 4.705 1.405 ;
+      RECT 4.415 1.955 4.705 2.18 ;
+      RECT 4.415 2.18 4.705 2.245 ;
+      RECT 4.43 2.81 4.69 3.07 ;
+      RECT 4.48 0.755 4.64 1.115 ;
+      RECT 4.705 2.02 5.12 2.18 ;
+      RECT 4.91 2.81 5.17 3.07 ;
+      RECT 4.96 2.18 5.12 2.81 ;
+      RECT 5.375 1.955 5.665 2.245 ;
+      RECT 5.39 1.55 5.65 1.955 ;
+      RECT 6.35 1.55 6.61 1.6 ;
+      RECT 6.35 1.6 6.61 1.81 ;
+      RECT 6.61 1.6 7.04 1.76 ;
+      RECT 6.88 0.76 7.36 0.92 ;
+      RECT 6.88 0.92 7.04 1.6 ;
+      RECT 7.36 0.73 7.52 3.09 ;
+      RECT 7.76 1.535 8.08 1.825 ;
+      RECT 7.775 2.375 8.065 2.665 ;
+      RECT 7.84 2.02 8 2.375 ;
+      RECT 8 2.02 8.32 2.18 ;
+      RECT 8.27 1.55 8.53 1.81 ;
+      RECT 8.32 0.755 8.48 1.18 ;
+      RECT 8.32 1.18 8.8 1.34 ;
+      RECT 8.32 1.81 8.48 2.18 ;
+      RECT 8.735 0.695 9.025 0.92 ;
+      RECT 8.735 0.92 9.025 0.985 ;
+      RECT 8.735 1.535 9.025 1.825 ;
+      RECT 8.8 1.18 8.96 1.535 ;
+      RECT 8.8 1.825 8.96 2.705 ;
+      RECT 9.025 0.76 9.92 0.92 ;
+      RECT 9.23 2.81 9.49 3.07 ;
+      RECT 9.28 2.44 9.44 2.81 ;
+      RECT 9.44 2.44 9.92 2.6 ;
+      RECT 9.76 0.92 9.92 2.44 ;
+      RECT 10.175 1.535 10.465 1.6 ;
+      RECT 10.175 1.6 10.67 1.76 ;
+      RECT 10.175 1.76 10.465 1.825 ;
+      RECT 10.67 1.55 10.93 1.81 ;
+      RECT 10.975 1.06 11.2 1.32 ;
+      RECT 10.975 2.08 11.2 2.68 ;
+      RECT 11.2 1.06 11.36 1.6 ;
+      RECT 11.2 1.6 12.11 1.76 ;
+      RECT 11.2 1.76 11.36 2.68 ;
+      RECT 12.11 1.55 12.37 1.81 ;
+    LAYER Metal2 ;
+      RECT 0.575 0.695 0.865 0.985 ;
+      RECT 0.62 0.985 0.82 1.58 ;
+      RECT 0.62 1.58 1.055 1.78 ;
+      RECT 1.055 1.535 1.345 1.825 ;
+      RECT 2.015 0.695 2.305 0.985 ;
+      RECT 2.06 0.32 8.3 0.52 ;
+      RECT 2.06 0.52 2.305 0.695 ;
+      RECT 2.495 2.375 2.785 2.665 ;
+      RECT 2.495 3.215 2.785 3.505 ;
+      RECT 2.54 2.665 2.74 3.215 ;
+      RECT 4.415 1.115 4.705 1.405 ;
+      RECT 4.415 1.955 4.705 2.245 ;
+      RECT 4.46 1.405 4.66 1.955 ;
+      RECT 5.375 1.955 5.665 2.2 ;
+      RECT 5.375 2.2 5.665 2.245 ;
+      RECT 5.665 2 5.9 2.2 ;
+      RECT 5.9 2 6.1 2.42 ;
+      RECT 5.9 2.42 7.775 2.62 ;
+      RECT 7.775 1.535 8.065 1.825 ;
+      RECT 7.775 2.375 8.065 2.665 ;
+      RECT 7.82 1.16 8.065 1.535 ;
+      RECT 8.065 1.16 8.3 1.36 ;
+      RECT 8.3 0.32 8.5 0.74 ;
+      RECT 8.3 0.74 8.735 0.94 ;
+      RECT 8.3 0.94 8.5 1.36 ;
+      RECT 8.735 0.695 9.025 0.985 ;
+      RECT 8.735 1.535 9.025 1.58 ;
+      RECT 8.735 1.58 10.175 1.78 ;
+      RECT 8.735 1.78 9.025 1.825 ;
+      RECT 10.175 1.535 10.465 1.825 ;
+  END
+END DFF_TGMS_X1
+
 MACRO DLAT_C2MOS_X1
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -128,7 +296,7 @@ MACRO MUX2_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.415 1.52 4.705 1.84 ;
+        RECT 1.535 1.52 1.825 1.84 ;
     END
   END A0
   PIN A1
@@ -136,7 +304,7 @@ MACRO MUX2_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.535 1.52 1.825 1.84 ;
+        RECT 4.895 1.52 5.185 1.84 ;
     END
   END A1
   PIN S
@@ -144,10 +312,7 @@ MACRO MUX2_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.495 1.52 2.785 1.6 ;
-        RECT 2.495 1.6 3.95 1.76 ;
-        RECT 2.495 1.76 2.785 1.84 ;
-        RECT 3.95 1.55 4.21 1.81 ;
+        RECT 0.575 1.52 0.865 1.84 ;
     END
   END S
   PIN X
@@ -155,11 +320,11 @@ MACRO MUX2_X1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.095 0.68 0.32 1 ;
-        RECT 0.16 1 0.32 2.15 ;
-        RECT 0.16 2.15 0.545 3.09 ;
-        RECT 0.32 0.68 0.385 1.33 ;
-        RECT 0.385 0.73 0.545 1.33 ;
+        RECT 6.175 0.73 6.56 1.33 ;
+        RECT 6.175 2.15 6.4 3.09 ;
+        RECT 6.335 1.52 6.625 1.84 ;
+        RECT 6.4 1.33 6.56 1.52 ;
+        RECT 6.4 1.84 6.56 3.09 ;
     END
   END X
   PIN VDD
@@ -169,10 +334,7 @@ MACRO MUX2_X1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 6.72 4 ;
-        RECT 1.12 2.18 1.28 2.6 ;
-        RECT 1.12 2.6 1.28 2.78 ;
-        RECT 1.28 2.44 1.76 2.6 ;
-        RECT 1.6 2.6 1.76 3.56 ;
+        RECT 1.12 2.18 1.28 3.56 ;
         RECT 5.44 2.18 5.6 3.56 ;
     END
   END VDD
@@ -184,45 +346,46 @@ MACRO MUX2_X1
       LAYER Metal1 ;
         RECT 0 -0.22 6.72 0.22 ;
         RECT 1.12 0.22 1.28 1.255 ;
-        RECT 4.96 0.22 5.12 1.255 ;
+        RECT 5.44 0.22 5.6 1.255 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.56 1.535 0.88 1.825 ;
+      RECT 0.16 0.76 0.575 0.985 ;
+      RECT 0.16 0.985 0.545 1.255 ;
+      RECT 0.16 1.255 0.32 2.18 ;
+      RECT 0.16 2.18 0.545 2.78 ;
+      RECT 0.575 0.695 0.865 0.985 ;
       RECT 2.08 0.69 2.24 2.78 ;
-      RECT 2.975 1.115 3.265 1.405 ;
-      RECT 2.975 1.955 3.265 2.18 ;
-      RECT 2.975 2.18 3.265 2.245 ;
-      RECT 3.04 0.73 3.2 1.115 ;
-      RECT 3.265 2.02 3.68 2.18 ;
-      RECT 3.52 2.18 3.68 3.03 ;
-      RECT 4 0.69 4.16 0.76 ;
-      RECT 4 0.76 4.415 0.92 ;
-      RECT 4 0.92 4.16 1.255 ;
-      RECT 4.415 0.695 4.705 0.985 ;
-      RECT 4.48 2.02 4.64 2.78 ;
-      RECT 4.64 2.02 4.96 2.18 ;
-      RECT 4.895 1.535 5.185 1.825 ;
-      RECT 4.96 1.825 5.12 2.18 ;
-      RECT 5.695 0.995 5.92 1.255 ;
-      RECT 5.92 0.76 6.35 0.92 ;
-      RECT 5.92 0.92 6.08 1.76 ;
-      RECT 6.08 1.6 6.56 1.76 ;
-      RECT 6.175 2.18 6.56 2.78 ;
-      RECT 6.35 0.71 6.61 0.97 ;
-      RECT 6.4 1.76 6.56 2.18 ;
+      RECT 2.495 0.695 2.785 0.985 ;
+      RECT 2.51 1.55 2.77 1.6 ;
+      RECT 2.51 1.6 3.95 1.76 ;
+      RECT 2.51 1.76 2.77 1.81 ;
+      RECT 2.56 0.985 2.72 1.55 ;
+      RECT 3.04 0.73 3.2 1.18 ;
+      RECT 3.04 1.18 3.455 1.34 ;
+      RECT 3.455 1.115 3.745 1.405 ;
+      RECT 3.455 1.955 3.745 2.245 ;
+      RECT 3.52 2.245 3.68 3.03 ;
+      RECT 3.95 1.55 4.21 1.81 ;
+      RECT 4 0.69 4.16 1.18 ;
+      RECT 4 1.18 4.64 1.34 ;
+      RECT 4.48 1.34 4.64 2.78 ;
+      RECT 5.375 1.535 5.665 1.6 ;
+      RECT 5.375 1.6 5.87 1.76 ;
+      RECT 5.375 1.76 5.665 1.825 ;
+      RECT 5.87 1.55 6.13 1.81 ;
     LAYER Metal2 ;
-      RECT 0.575 1.535 0.865 1.825 ;
-      RECT 0.62 1.16 2.975 1.36 ;
-      RECT 0.62 1.36 0.865 1.535 ;
-      RECT 2.975 1.115 3.265 1.405 ;
-      RECT 2.975 1.955 3.265 2.245 ;
-      RECT 3.02 1.405 3.22 1.955 ;
-      RECT 4.415 0.695 4.705 0.985 ;
-      RECT 4.46 0.985 4.66 1.58 ;
-      RECT 4.46 1.58 4.895 1.78 ;
-      RECT 4.895 1.535 5.185 1.825 ;
+      RECT 0.575 0.695 0.865 0.74 ;
+      RECT 0.575 0.74 2.495 0.94 ;
+      RECT 0.575 0.94 0.865 0.985 ;
+      RECT 2.495 0.695 2.785 0.985 ;
+      RECT 3.455 1.115 3.745 1.405 ;
+      RECT 3.455 1.955 3.745 2.245 ;
+      RECT 3.5 1.405 3.745 1.58 ;
+      RECT 3.5 1.58 5.375 1.78 ;
+      RECT 3.5 1.78 3.745 1.955 ;
+      RECT 5.375 1.535 5.665 1.825 ;
   END
 END MUX2_X1
 

@@ -190,6 +190,32 @@ def test_shape_near_the_cell_edge_is_refused(layer, keep, side):
     assert "abutment" in findings(past)
 
 
+def test_router_keeps_metal2_off_the_rails(tmpl):
+    cell = inverter(tmpl)
+    cell.place()
+    for row in (0, 9):
+        with pytest.raises(core.BoskError, match="within 0.105 um of the cell edge"):
+            cell.try_node("Y", core.NODE_METAL2, 1, row)
+    cell.try_node("Y", core.NODE_METAL2, 1, 8)
+
+
+@pytest.mark.parametrize("layer, keep", [(METAL2, 105), (VIA1, 110)])
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_metal2_and_via1_near_the_top_or_bottom_edge_are_refused(layer, keep, side):
+    height, size = 3780, 400
+    y0 = keep if side == "bottom" else height - keep - size
+    at_keep = [box(BOUNDARY, 0, 0, 4800, height), box(layer, 1000, y0, 1400, y0 + size, "N")]
+    assert "abutment" not in findings(at_keep)
+    shift = -STEP if side == "bottom" else STEP
+    past = [box(BOUNDARY, 0, 0, 4800, height), box(layer, 1000, y0 + shift, 1400, y0 + size + shift, "N")]
+    assert "abutment" in findings(past)
+
+
+def test_metal1_may_reach_the_top_edge_beside_the_rail():
+    shapes = [box(BOUNDARY, 0, 0, 4800, 3780), box(METAL1, 1000, 3500, 1400, 3780, "VDD")]
+    assert "abutment" not in findings(shapes)
+
+
 def test_shape_outside_the_boundary_is_refused():
     shapes = [box(BOUNDARY, 0, 0, 4800, 3780), box(METAL1, 5000, 1000, 5400, 1400, "N")]
     assert "abutment" in findings(shapes)

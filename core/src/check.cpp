@@ -6,6 +6,7 @@
 #include <functional>
 #include <cmath>
 #include <cstdio>
+#include <cstdint>
 #include <cstring>
 #include <map>
 #include <string>
@@ -581,8 +582,9 @@ private:
             });
     }
 
-    // Shapes short of their cell's width keep half their layer's spacing from its left and right edges. A shape
-    // belongs to the boundary that holds its centre; with no boundary in the list there is no edge to keep.
+    // Shapes short of their cell's width keep half their layer's spacing from its left and right edges, and Via1
+    // and Metal2 from its top and bottom edges too. A shape belongs to the boundary that holds its centre; with no
+    // boundary in the list there is no edge to keep.
     void edges() {
         const auto &cells = g_.boundaries;
         if (cells.empty()) return;
@@ -605,8 +607,9 @@ private:
                     f_.add("abutment", std::string(plane_name[plane]) + " lies outside every cell boundary", x, y);
                     continue;
                 }
-                if (r.x0 <= b->x0 && r.x1 >= b->x1) continue;
-                int64_t room = std::min(r.x0 - b->x0, b->x1 - r.x1);
+                int64_t room = INT64_MAX;
+                if (r.x0 > b->x0 || r.x1 < b->x1) room = std::min(r.x0 - b->x0, b->x1 - r.x1);
+                if (above_rails(layer)) room = std::min({room, r.y0 - b->y0, b->y1 - r.y1});
                 if (room < keep)
                     f_.add("abutment", std::string(plane_name[plane]) + " is " + um(static_cast<double>(room)) + " um from the cell edge, needs " +
                                            um(static_cast<double>(keep)) + " um so that abutted cells keep the spacing",

@@ -131,6 +131,47 @@ private:
     }
 };
 
+// The strip's devices in the order the cell lists them, each joined to the run before it where they share a
+// node and a new run begun where they do not. This is the designer's order, which keeps the stages of the two
+// strips in step where the trail search would scramble them.
+static Ordering listed_order(const Cell &cell, const std::vector<int> &segs) {
+    Ordering o;
+    for (size_t k = 0; k < segs.size(); ++k) {
+        const Segment &s = cell.segments[segs[k]];
+        if (!o.runs.empty()) {
+            Run &r = o.runs.back();
+            // a run of one device turns round where that lets the next one join
+            if (r.segments.size() == 1 && r.nodes.back() != s.drain && r.nodes.back() != s.source &&
+                (r.nodes.front() == s.drain || r.nodes.front() == s.source)) {
+                std::swap(r.nodes.front(), r.nodes.back());
+                r.flipped[0] = !r.flipped[0];
+            }
+            int end = r.nodes.back();
+            if (end == s.drain || end == s.source) {
+                bool flip = end == s.drain;
+                r.segments.push_back(segs[k]);
+                r.flipped.push_back(flip);
+                r.nodes.push_back(flip ? s.source : s.drain);
+                continue;
+            }
+        }
+        // a new run starts on the node that the next device does not share, so that it can join
+        bool flip = false;
+        if (k + 1 < segs.size()) {
+            const Segment &next = cell.segments[segs[k + 1]];
+            flip = s.source == next.drain || s.source == next.source;
+        }
+        if (pure_series(cell, flip ? s.drain : s.source)) flip = !flip;
+        Run r;
+        r.nodes.push_back(flip ? s.drain : s.source);
+        r.segments.push_back(segs[k]);
+        r.flipped.push_back(flip);
+        r.nodes.push_back(flip ? s.source : s.drain);
+        o.runs.push_back(std::move(r));
+    }
+    return o;
+}
+
 struct Slot {
     int run, index, net, gap;
     int64_t l;
@@ -235,6 +276,8 @@ static std::vector<int> anchors_of(const std::vector<Slot> &sn, const std::vecto
     return partner;
 }
 
+static void finish(const Cell &cell, const Ordering &on, const Ordering &op, Assignment &a);
+
 // How the two strips share gate columns: whenever the next N and P gates carry one net; only where that costs
 // neither strip a wait; or exactly at the anchor pairs, where a strip waits for its partner, which can align
 // gates at the cost of width
@@ -309,21 +352,123 @@ static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &o
         }
     }
 
-    // right margin after the last gate of each strip, and its end pad's access column
-    int width = 1;
-    auto fit = [&](const std::vector<Slot> &s, const std::vector<int> &cols, const Ordering &o) {
-        if (s.empty()) return;
-        const Segment &last = cell.segments[o.runs.back().segments.back()];
-        int64_t edge = column_x(cols.back()) + end_reach(last.l) + edge_margin(cell.tmpl, last.type);
-        int64_t contact = column_x(cols.back()) + end_contact_offset(last.l);
-        width = std::max({width, columns_for(edge), end_access_column(cols.back(), contact, 1) + 1});
-    };
-    fit(sn, a.n_columns, on);
-    fit(sp, a.p_columns, op);
-    a.width = width;
-    std::map<int, Gate> all(taken_n);
-    all.insert(taken_p.begin(), taken_p.end());
+    finish(cell, on, op, a);
+    return a;
+}
+
+// Columns that a strip needs when its last gate sits on column c: the right margin and the end pad's access
+static int strip_width(const Cell &cell, const Ordering &o, int c) {
+    if (o.runs.empty()) return 1;
+    const Segment &last = cell.segments[o.runs.back().segments.back()];
+    int64_t edge = column_x(c) + end_reach(last.l) + edge_margin(cell.tmpl, last.type);
+    int64_t contact = column_x(c) + end_contact_offset(last.l);
+    return std::max({1, columns_for(edge), end_access_column(c, contact, 1) + 1});
+}
+
+// Width and gate column count of an assignment
+static void finish(const Cell &cell, const Ordering &on, const Ordering &op, Assignment &a) {
+    a.width = std::max(a.n_columns.empty() ? 1 : strip_width(cell, on, a.n_columns.back()),
+                       a.p_columns.empty() ? 1 : strip_width(cell, op, a.p_columns.back()));
+    std::set<int> all(a.n_columns.begin(), a.n_columns.end());
+    all.insert(a.p_columns.begin(), a.p_columns.end());
     a.gate_columns = static_cast<int>(all.size());
+}
+
+// Whether every pair of gates of the two strips keeps its separation, and each strip its pitches
+static bool legal(const std::vector<Slot> &sn, const std::vector<Slot> &sp, const Assignment &a) {
+    for (int t = 0; t < 2; ++t) {
+        const auto &s = t ? sp : sn;
+        const auto &c = t ? a.p_columns : a.n_columns;
+        for (size_t k = 0; k < s.size(); ++k)
+            if (c[k] < (k ? c[k - 1] : 0) + s[k].gap) return false;
+    }
+    for (size_t i = 0; i < sn.size(); ++i)
+        for (size_t j = 0; j < sp.size(); ++j)
+            if (sn[i].net != sp[j].net && std::abs(a.n_columns[i] - a.p_columns[j]) < gate_separation(sn[i].l, sp[j].l)) return false;
+    return true;
+}
+
+// The narrowest assignment, then the one with the fewest gate columns, by dynamic programming over the slots of
+// both strips placed in column order. A slot may wait up to most_wait columns past its least column, and no
+// column beyond bound is used. Only the last gate of the other strip is tested against a new one, which holds
+// because a strip's pitch is never below the separation of its own gates; the result is checked in full.
+static Assignment assign_exact(const Cell &cell, const Ordering &on, const Ordering &op, int bound) {
+    constexpr int most_wait = 4;
+    std::vector<Slot> sn = slots_of(cell, on), sp = slots_of(cell, op);
+    const int ni = static_cast<int>(sn.size()), nj = static_cast<int>(sp.size());
+    const int span = bound + 1;  // column index + 1, with 0 for no gate yet
+    auto index = [&](int i, int j, int cn, int cp) { return ((static_cast<long>(i) * (nj + 1) + j) * span + cn) * span + cp; };
+    const long size = static_cast<long>(ni + 1) * (nj + 1) * span * span;
+    Assignment none;
+    if (size > 20000000) return none;
+    std::vector<int> best(size, INT_MAX);
+    std::vector<long> from(size, -1);
+    best[index(0, 0, 0, 0)] = 0;
+    for (int total = 0; total < ni + nj; ++total)
+        for (int i = std::max(0, total - nj); i <= std::min(ni, total); ++i) {
+            int j = total - i;
+            for (int cn = 0; cn < span; ++cn)
+                for (int cp = 0; cp < span; ++cp) {
+                    long here = index(i, j, cn, cp);
+                    if (best[here] == INT_MAX) continue;
+                    int front = std::max(cn, cp) - 1;
+                    for (int t = 0; t < 2; ++t) {
+                        int k = t ? j : i;
+                        const auto &s = t ? sp : sn;
+                        if (k >= (t ? nj : ni)) continue;
+                        int own = t ? cp : cn, other = t ? cn : cp;
+                        int least = own ? own - 1 + s[k].gap : s[k].gap;
+                        const Slot *last_other = (t ? i : j) > 0 ? &(t ? sn : sp)[(t ? i : j) - 1] : nullptr;
+                        for (int c = std::max(least, front); c <= least + most_wait && c < bound; ++c) {
+                            bool shared = last_other && other - 1 == c && last_other->net == s[k].net;
+                            if (last_other && last_other->net != s[k].net && std::abs(other - 1 - c) < gate_separation(last_other->l, s[k].l))
+                                continue;
+                            long next = t ? index(i, j + 1, cn, c + 1) : index(i + 1, j, c + 1, cp);
+                            int cost = best[here] + (shared ? 0 : 1);
+                            if (cost < best[next]) {
+                                best[next] = cost;
+                                from[next] = here;
+                            }
+                        }
+                    }
+                }
+        }
+
+    // the narrowest end, then the fewest gate columns
+    long chosen = -1;
+    int chosen_width = INT_MAX, chosen_count = INT_MAX;
+    for (int cn = 0; cn < span; ++cn)
+        for (int cp = 0; cp < span; ++cp) {
+            long end = index(ni, nj, cn, cp);
+            if (best[end] == INT_MAX) continue;
+            if ((ni > 0) != (cn > 0) || (nj > 0) != (cp > 0)) continue;
+            int width = std::max(cn ? strip_width(cell, on, cn - 1) : 1, cp ? strip_width(cell, op, cp - 1) : 1);
+            if (std::tie(width, best[end]) < std::tie(chosen_width, chosen_count)) {
+                chosen = end;
+                chosen_width = width;
+                chosen_count = best[end];
+            }
+        }
+    if (chosen < 0) return none;
+
+    Assignment a;
+    a.n_columns.assign(ni, -1);
+    a.p_columns.assign(nj, -1);
+    for (long at = chosen; from[at] >= 0; at = from[at]) {
+        long rest = at;
+        int cp = static_cast<int>(rest % span);
+        rest /= span;
+        int cn = static_cast<int>(rest % span);
+        rest /= span;
+        int j = static_cast<int>(rest % (nj + 1));
+        int i = static_cast<int>(rest / (nj + 1));
+        long before = from[at];
+        int bj = static_cast<int>((before / span / span) % (nj + 1));
+        if (bj < j) a.p_columns[j - 1] = cp - 1;
+        else a.n_columns[i - 1] = cn - 1;
+    }
+    if (!legal(sn, sp, a)) return none;
+    finish(cell, on, op, a);
     return a;
 }
 
@@ -333,13 +478,17 @@ void Cell::place() {
 
     std::vector<int> by_type[2];
     for (size_t i = 0; i < segments.size(); ++i) by_type[segments[i].type].push_back(static_cast<int>(i));
+    // the listed order comes last, so that it is tried once the narrower trails have failed
     std::vector<Ordering> options[2];
     for (int t = 0; t < 2; ++t) {
         options[t] = Trails(*this, by_type[t]).find();
         if (options[t].empty()) throw Error(BOSK_ERR_INTERNAL, "cell " + name + ": no diffusion ordering was found within the search limit");
+        options[t].push_back(listed_order(*this, by_type[t]));
     }
+    const size_t listed[2] = {options[0].size() - 1, options[1].size() - 1};
 
-    // narrowest first, then fewest gate columns, then the order found; equal column sets are kept once
+    // narrowest first, then fewest gate columns, then the order found; equal column sets are kept once. The
+    // listed order of both strips is kept whatever its rank.
     struct Option {
         Assignment assignment;
         size_t n, p;
@@ -349,14 +498,34 @@ void Cell::place() {
         for (size_t b = 0; b < options[1].size(); ++b)
             for (Sharing sharing : {Sharing::next, Sharing::free, Sharing::anchored})
                 found.push_back({assign(*this, options[0][a], options[1][b], sharing), a, b});
-    std::stable_sort(found.begin(), found.end(), [](const Option &x, const Option &y) {
-        return std::tie(x.assignment.width, x.assignment.gate_columns) < std::tie(y.assignment.width, y.assignment.gate_columns);
-    });
+    auto rank = [&] {
+        std::stable_sort(found.begin(), found.end(), [](const Option &x, const Option &y) {
+            return std::tie(x.assignment.width, x.assignment.gate_columns) < std::tie(y.assignment.width, y.assignment.gate_columns);
+        });
+    };
+    rank();
+
+    // the exact assignment for the listed order and the best-ranked pairs of orderings
+    std::vector<std::pair<size_t, size_t>> pairs{{listed[0], listed[1]}};
+    for (auto &o : found) {
+        if (pairs.size() > placements_kept) break;
+        if (std::find(pairs.begin(), pairs.end(), std::make_pair(o.n, o.p)) == pairs.end()) pairs.push_back({o.n, o.p});
+    }
+    for (auto [a, b] : pairs) {
+        int bound = INT_MAX;
+        for (auto &o : found)
+            if (o.n == a && o.p == b) bound = std::min(bound, o.assignment.width);
+        Assignment exact = assign_exact(*this, options[0][a], options[1][b], bound);
+        if (exact.width != INT_MAX) found.push_back({exact, a, b});
+    }
+    rank();
 
     placements.clear();
     std::set<std::string> seen;
+    size_t ranked = 0;
     for (auto &o : found) {
-        if (placements.size() == placements_kept) break;
+        bool as_listed = o.n == listed[0] && o.p == listed[1];
+        if (ranked >= placements_kept && !as_listed) continue;
         Placement pl;
         pl.runs[0] = options[0][o.n].runs;
         pl.runs[1] = options[1][o.p].runs;
@@ -376,6 +545,7 @@ void Cell::place() {
         if (!seen.insert(signature).second) continue;
         pl.columns = o.assignment.width;
         placements.push_back(std::move(pl));
+        ++ranked;
     }
     take_placement(0);
 }

@@ -120,7 +120,9 @@ static std::string conflict(const Cell &cell, const std::vector<Shape> &candidat
     const int64_t width = column_pitch * cell.columns;
     for (const Shape &c : candidates) {
         int64_t keep = edge_keep(c.layer);
-        if (keep && (c.rect.x0 < keep || c.rect.x1 > width - keep)) {
+        bool beside = c.rect.x0 < keep || c.rect.x1 > width - keep;
+        bool across = above_rails(c.layer) && (c.rect.y0 < keep || c.rect.y1 > cell.tmpl.height - keep);
+        if (keep && (beside || across)) {
             char buf[96];
             snprintf(buf, sizeof buf, " is within %.3f um of the cell edge, which abutment needs", keep / 1000.0);
             return std::string(tag_name(c.tag)) + buf;

@@ -149,6 +149,10 @@ inline int64_t edge_keep(int layer) {
     }
 }
 
+// Layers that cross the supply rails, so that the rows above and below a cell keep the same room from its top
+// and bottom edges as its neighbours keep from its sides
+inline bool above_rails(int layer) { return layer == BOSK_LAYER_VIA1 || layer == BOSK_LAYER_METAL2; }
+
 long node_key(int kind, int column, int row);
 void node_of(long key, int &kind, int &column, int &row);
 
