@@ -276,6 +276,28 @@ each piece is built.
      - Severity
      - Fix
      - Covered by
+   * - R11
+     - The clock-bar fault shrank the inverter to the kit's least width. The
+       schematic study had already run a weaker inverter (W 0.15 um,
+       L 0.5 um) on the two-inverter flip-flop, and Q moved by under 0.02%
+       against the 10% row, so the fault would pass at tt.
+     - not graded
+     - The fault starts at the least width and, where neither corner fails,
+       weakens the inverter further by its gate length, sized by a sweep on
+       the extracted cell at tt and ss. Its first lines state the size. The
+       local clock scheme is chosen by its own figures first.
+     - The ``faults`` check of ``signoff run`` on ``tgms_clock_bar_shrunk``,
+       which must fail ``spec:race_tgms``.
+   * - R12
+     - The race figure read 0% when nothing was launched. If D of the first
+       flip-flop changes too late, or its slave never switches on a slow
+       edge, the second Q never sees new data and the row passes at both
+       corners.
+     - not graded
+     - The race bench measures that the first Q reaches the new value before
+       the falling edge, and computes ``race.q_error_pct`` from that
+       measure, so a missing launch fails the run.
+     - ``tests/test_race_bench.py``: a run with the launch removed fails.
    * - R13
      - The latch was allowed a weak keeper for its hold loop. A keeper
        conducts during a write, so the write is ratioed, and in this kit a

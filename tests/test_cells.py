@@ -97,7 +97,10 @@ def test_mux_transmission_gates_split_their_columns(tmpl):
         assert cell.gate_column(f"{gate}n") != cell.gate_column(f"{gate}p")
 
 
-@pytest.mark.parametrize("name", ["MUX2_X1", "DLAT_C2MOS_X1"])
+RECIPES_WITH_OFF_PATH = ["MUX2_X1", "DLAT_C2MOS_X1", "DFF_TGMS_X1"]
+
+
+@pytest.mark.parametrize("name", RECIPES_WITH_OFF_PATH)
 def test_recipe_defaults_draw_the_plain_cell(name):
     r = recipe(name)
     plain = r.devices()
@@ -106,14 +109,15 @@ def test_recipe_defaults_draw_the_plain_cell(name):
 
 
 @pytest.mark.parametrize("name, off_path", [("MUX2_X1", {"isn", "isp"}),
-                                            ("DLAT_C2MOS_X1", {"ln", "lp", "fnc", "fnd", "fpc", "fpd"})])
+                                            ("DLAT_C2MOS_X1", {"ln", "lp", "fnc", "fnd", "fpc", "fpd"}),
+                                            ("DFF_TGMS_X1", {"fmnc", "fmnd", "fmpc", "fmpd", "fsnc", "fsnd", "fspc", "fspd"})])
 def test_off_path_parameters_reach_only_the_off_path_devices(name, off_path):
     long = recipe(name).devices(off_path_length="0.5u", off_path_stack="2")
     assert {d[1] for d in long if (d[6], d[8]) == (500, 2)} == off_path
     assert {d[1] for d in long if (d[6], d[8]) == (130, 1)} == {d[1] for d in long} - off_path
 
 
-@pytest.mark.parametrize("name", ["MUX2_X1", "DLAT_C2MOS_X1"])
+@pytest.mark.parametrize("name", RECIPES_WITH_OFF_PATH)
 @pytest.mark.parametrize("parameters, refused", [
     ({"off_path_length": "2.005u"}, "off_path_length"),
     ({"off_path_length": "0.125u"}, "off_path_length"),
@@ -128,7 +132,7 @@ def test_off_path_parameter_out_of_range_is_refused(name, parameters, refused):
     assert str(error.value).startswith(f"{name}: parameter {refused}:")
 
 
-@pytest.mark.parametrize("name", ["MUX2_X1", "DLAT_C2MOS_X1"])
+@pytest.mark.parametrize("name", RECIPES_WITH_OFF_PATH)
 def test_off_path_range_ends_are_accepted(name):
     r = recipe(name)
     for length in ("0.13u", "2u"):
@@ -155,3 +159,21 @@ def test_latch_with_long_stacked_loop_draws_on_a_later_placement(tmpl):
     cell = make_cell(r.NAME, r.devices(off_path_length="0.5u", off_path_stack="4"), r.PINS, tmpl)
     cell.generate()
     assert cell.info().columns > COUNTS["DLAT_C2MOS_X1"]["columns"]
+
+
+@pytest.mark.parametrize("value", [0, 3, "2"])
+def test_flip_flop_clock_inverter_count_out_of_range_is_refused(value):
+    with pytest.raises(ParameterError, match="^DFF_TGMS_X1: parameter clock_inverters:"):
+        recipe("DFF_TGMS_X1").devices(clock_inverters=value)
+
+
+def test_flip_flop_storage_nodes_have_one_stage_on_in_each_phase():
+    # CLK high: master feedback and slave gate conduct; CLK low: master gate and slave feedback
+    devices = recipe("DFF_TGMS_X1").devices()
+    expected = {"MA": {1: ["fmnc", "fmpc"], 0: ["gmn", "gmp"]}, "SA": {1: ["gsn", "gsp"], 0: ["fsnc", "fspc"]}}
+    for node, phases in expected.items():
+        for clock, names in phases.items():
+            level = {"CLK": clock, "CLKB": 1 - clock, "CLKI": clock}
+            on = sorted(d[1] for d in devices if node in (d[2], d[4]) and d[3] in level
+                        and level[d[3]] == (1 if d[0] == core.NMOS else 0))
+            assert on == names, (node, clock)
