@@ -3,28 +3,64 @@ Specification benches
 
 The specification rows race, tdq and leakage are judged by benches of our own
 that ``signoff`` runs on the extracted netlists at the typical and slow
-corners. None of them is built yet, and each stands in ``signoff/pending``.
-This page sets the rules that each bench must follow when it is built. The
-second review of the plan found a gap in each of them, and the study behind
-each rule is in ``doc/second_review_study.rst``.
+corners. The race bench is built in ``benches/race/``. The tdq and leakage
+benches are not built yet, and each stands in ``signoff/pending``. This page
+sets the rules that each bench follows. The second review of the plan found a
+gap in each of them, and the study behind each rule is in the document
+"Second review study".
 
 Race
 ----
 
 Two DFF_TGMS_X1 in series share one clock, with the first's Q on the second's
-D and nothing between. The clock is a 4.179 ns rail-to-rail ramp, and the bench
-prints its 20% to 80% time measured at the cell pins as
-``race.clock_transition_ns``.
+D and nothing between. The deck ``benches/race/race.sp`` holds one such pair
+for each old value, 0 and 1, and two pairs of the kit's sg13g2_dfrbp_1 with
+RESET_B tied high, all on one clock net. Each second Q is loaded with 1 fF.
+The bench probes only pins, so it does not depend on the cell's inner clock
+nets.
 
-The bench loads the old value into both flip-flops with fast clock pulses and
-then gives D of the first the new value. The clock then rises and falls with
-the slow ramp. The transient runs through both slow edges, because the falling
-edge opens the second flip-flop's master while its slave still conducts. It
-runs once with the old value 0 and once with 1. ``race.q_error_pct`` is the
-largest excursion of the second Q from the old value over the whole slow
-period, both edges and both old values, in percent of VDD. The kit's
-sg13g2_dfrbp_1 pair runs in the same bench as the second simulation of the
-method.
+Fast clock pulses load the old value into both flip-flops of each pair, and D
+of the first then takes the new value. One slow period follows, whose rising
+and falling edges are 4.18 ns ramps from rail to rail, or 2.508 ns from 20% to
+80%. The transient runs through both slow edges, because the falling edge
+opens the second flip-flop's master while its slave still conducts. The deck
+writes the pin waveforms with ``wrdata``, and the post script
+``benches/race/race.py`` computes the figures below from them. The kit pairs
+are measured by the same functions as ours.
+
+.. list-table:: Figures of the race bench
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``race.clock_transition_ns``
+     - 20% to 80% time of the faster slow edge at the CLK pins, rounded down
+       to four decimals
+   * - ``race.q_error_pct``
+     - largest excursion of the second Q from the old value over both slow
+       edges and both old values, in percent of VDD, rounded up
+   * - ``race.q_error_rise_pct``, ``race.q_error_fall_pct``
+     - the same within the window of one edge
+   * - ``race.launch_ns``
+     - time from the foot of the rising ramp until the first Q is within 10%
+       of VDD of the new value, the slower of the two old values
+   * - ``race.kit_q_error_pct`` and the other ``race.kit_`` figures
+     - the same figures of the sg13g2_dfrbp_1 pairs
+
+The script finds the slow edges as the last rising and the last falling edge
+of the clock, at 20% and 80% of VDD. The foot of each ramp lies a third of its
+20% to 80% time before the 20% point. The rising-edge window runs from the foot
+of the rising ramp to the foot of the falling one, and the falling-edge window
+from there to the end of the run.
+
+The script prints no figure and exits non-zero when the run did not reach the
+intended state. When the rising ramp starts, both Q of each pair must hold the
+old value and D of the first the new value, each within 10% of VDD. When the
+falling ramp starts, the first Q must hold the new value. A pair that launched
+nothing therefore gives no figure instead of 0%. A missing or unreadable
+waveform file, a missing column, a value that is not a finite number, a time
+axis that does not increase, a supply that moves and a clock without both slow
+edges or with a tail shorter than the falling edge stop the script as well.
 
 tD-Q
 ----

@@ -287,7 +287,10 @@ each piece is built.
        the extracted cell at tt and ss. Its first lines state the size. The
        local clock scheme is chosen by its own figures first.
      - The ``faults`` check of ``signoff run`` on ``tgms_clock_bar_shrunk``,
-       which must fail ``spec:race_tgms``.
+       which must fail ``spec:race_tgms``. The document "Local clock study"
+       chose two local inverters, and with them the sweep found no size that
+       fails the row, so the fault stands as a listed miss in
+       ``signoff/pending`` with its excursions.
    * - R12
      - The race figure read 0% when nothing was launched. If D of the first
        flip-flop changes too late, or its slave never switches on a slow

@@ -14,15 +14,23 @@ DLAT_C2MOS_X1 is a C2MOS latch. GATE drives one inverter (N 0.55 um,
 P 0.84 um). A clocked inverter (N 0.74 um, P 1.0 um) takes D while GATE is
 high, and a hold loop of an inverter and a clocked feedback stage (all
 0.42 um) holds the storage node while GATE is low. The output inverter is
-N 0.74 um and P 1.12 um, as in sg13g2_dlhq_1. All devices of both cells are
-at L = 0.13 um.
+N 0.74 um and P 1.12 um, as in sg13g2_dlhq_1.
+
+DFF_TGMS_X1 is a transmission-gate master-slave flip-flop with two local
+clock inverters (CLK to CLKB to CLKI, N 0.74 um, P 1.12 um), an input
+inverter and a master transmission gate (N 0.42 um, P 0.64 um), C2MOS
+feedback stages of 0.42 um, a master inverter and slave transmission gate of
+N 0.74 um and P 1.12 um, a slave inverter of N 0.42 um and P 0.64 um and an
+output inverter of N 0.74 um and P 1.12 um. The document "Local clock study"
+chose the two-inverter scheme. All devices of these cells are at
+L = 0.13 um.
 
 Layout
 ------
 
 The figures below were printed by
-``$PYTHON_EXE tools/cell_report.py TINV_X1=sg13g2_einvn_2 MUX2_X1=sg13g2_mux2_1 DLAT_C2MOS_X1=sg13g2_dlhq_1``
-on the commit that adds MUX2_X1 and DLAT_C2MOS_X1. The core time is the
+``$PYTHON_EXE tools/cell_report.py TINV_X1=sg13g2_einvn_2 MUX2_X1=sg13g2_mux2_1 DLAT_C2MOS_X1=sg13g2_dlhq_1 DFF_TGMS_X1=sg13g2_dfrbp_1``
+on the commit that adds DFF_TGMS_X1. The core time is the
 median of five runs of the core alone (place, route and emit) on one core of
 the development machine. The kit area is the SIZE of the kit cell in the
 kit's LEF.
@@ -34,38 +42,47 @@ kit's LEF.
      - TINV_X1
      - MUX2_X1
      - DLAT_C2MOS_X1
+     - DFF_TGMS_X1
    * - width
      - 7 sites, 3.36 um
      - 14 sites, 6.72 um
      - 15 sites, 7.20 um
+     - 27 sites, 12.96 um
    * - area
      - 12.70 um2
      - 25.40 um2
      - 27.22 um2
+     - 48.99 um2
    * - kit cell
      - sg13g2_einvn_2
      - sg13g2_mux2_1
      - sg13g2_dlhq_1
+     - sg13g2_dfrbp_1
    * - kit cell area
      - 16.33 um2
      - 18.14 um2
      - 30.84 um2
+     - 52.62 um2
    * - share of the kit cell's area
      - 78%
      - 140%
      - 88%
+     - 93%
    * - columns with a gate
      - 4
-     - 10
+     - 8
      - 9
+     - 16
    * - Metal2 wires
      - 0
      - 2
      - 4
+     - 6
    * - core layout time
-     - 4.2 ms
-     - 315.2 ms
-     - 595.8 ms
+     - 35.6 ms
+     - 101.8 ms
+     - 665.9 ms
+     - 1484.8 ms
 
 The hand count gives the same width. The enable inverter's gates sit on
 column 1 and the supply contacts on column 2. The N stack's gates sit on
@@ -76,8 +93,10 @@ holds this count.
 
 The core routes every placement of the least width and keeps the one with
 the fewest Metal2 wires (the document "PCell library", section "Placement
-candidates"). Most of the time of MUX2_X1 and DLAT_C2MOS_X1 goes into
-candidates whose route fails after all its passes.
+candidates"). Most of the time of DLAT_C2MOS_X1 and DFF_TGMS_X1 goes into
+candidates whose route fails after all its passes. The timing run was made
+after the core gained an exact column assignment and the placement in the
+recipe's own device order, which made TINV_X1 slower but did not change it.
 
 MUX2_X1 is 7.26 um2 (40%) larger than sg13g2_mux2_1. Each strip holds six
 gates, and every diffusion node between them is contacted, so each gate
@@ -86,13 +105,23 @@ costs two columns at our contacted pitch of 0.96 um, where the kit's is
 The fourteenth comes from the transmission gates. Their N devices take S
 and SB in the opposite order to their P devices, so the strips cannot share
 those columns, and the P strip's gates from the first transmission gate on
-sit one column right of the N strip's. The kit's mux uses clocked stacks instead, whose series nodes
-need no contact.
+sit one column right of the N strip's. The kit's mux uses clocked stacks
+instead, whose series nodes need no contact.
 
 DLAT_C2MOS_X1 is 3.63 um2 (12%) smaller than sg13g2_dlhq_1. The kit cell has
 an input inverter on D and two GATE inverters, which our latch does without.
 D sees one gate in each strip of the clocked input stage, and the clocked
 stages' inner nodes are series nodes with no contact, at one column each.
+
+DFF_TGMS_X1 is placed as the stick diagram sketched it, in the order that
+its recipe lists the devices, with the gates on the same 27 columns. It is
+3.99 um2 (9%) above the 45 um2 goal and 7% below sg13g2_dfrbp_1, which also
+has a reset and a Q_N output. The columns over the goal are those of the
+second clock inverter: its gate, its output contact and the column by which
+it moves the strip break. The one-inverter cell of the local clock study is
+24 sites (43.55 um2), but it lets data race through at a 60 ns clock ramp, so
+we keep the two inverters. The cell has six Metal2 wires (two on CLKB, one each on
+CLKI, MA, SA and VDD) where the sketch expected two.
 
 The kit cell is a drive-2 cell with an active-low enable, and ours is drive 1
 with an active-high enable, so the area share is not a like-for-like
@@ -102,8 +131,9 @@ Sign-off
 --------
 
 ``signoff run signoff/bosk.toml`` in ``make`` passes drc, abutment, lvs, pex,
-lef, original, logic and rebuilt for all three cells. It reports an area of
-12.701 um2 for TINV_X1, 25.402 um2 for MUX2_X1 and 27.216 um2 for
-DLAT_C2MOS_X1, and 1.678 fF, 4.584 fF and 5.409 fF of extracted wiring
-capacitance. Nothing has been characterised yet, so there is no delay, power
-or leakage figure.
+lef, original, logic and rebuilt for all four cells. Its extracted wiring
+capacitance is 1.678 fF for TINV_X1, 4.322 fF for MUX2_X1, 5.409 fF for
+DLAT_C2MOS_X1 and 10.041 fF for DFF_TGMS_X1. The race bench gives
+DFF_TGMS_X1 a largest Q excursion of 0.0177% of VDD (at ss) against the
+limit of 10%, with a clock transition of 2.508 ns. Nothing has been
+characterised yet, so there is no delay, power or leakage figure.

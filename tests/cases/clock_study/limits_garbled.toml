@@ -1,0 +1,4 @@
+kind = "cells"
+[[corner]
+name = "tt"
+vdd = 1.2.0

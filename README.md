@@ -56,6 +56,7 @@ ranges and what a refused variant holds are given in the document "PCell library
 | TINV_X1 | Z = !A while EN is high, else high impedance | 7 | 12.70 | sg13g2_einvn_2 | 16.33 |
 | MUX2_X1 | X = S ? A1 : A0 | 14 | 25.40 | sg13g2_mux2_1 | 18.14 |
 | DLAT_C2MOS_X1 | Q follows D while GATE is high, holds while it is low | 15 | 27.22 | sg13g2_dlhq_1 | 30.84 |
+| DFF_TGMS_X1 | Q takes D on the rising edge of CLK | 27 | 48.99 | sg13g2_dfrbp_1 | 52.62 |
 
 The figures were printed by `tools/cell_report.py` and are reported in `doc/first_figures.rst` with that run.
 
