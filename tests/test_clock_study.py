@@ -26,7 +26,7 @@ def blocks(name):
 
 
 def race_blocks():
-    return blocks("race_one_inverter_tt.log")
+    return blocks("race_one_inverter_tt.out")
 
 
 def race_point(parsed, ramp):
@@ -160,11 +160,11 @@ def test_race_missing_or_failed_measurement_fails(name):
 
 def test_race_log_with_a_missing_ramp_fails():
     with pytest.raises(StudyError, match=r"points \[4.18, 10.0, 25.0, 60.0\] found"):
-        run.race_figures(blocks("race_missing_ramp.log"), VDD, LIMIT)
+        run.race_figures(blocks("race_missing_ramp.out"), VDD, LIMIT)
 
 
 def test_race_log_with_ramps_out_of_order_fails():
-    text = (CASES / "race_one_inverter_tt.log").read_text()
+    text = (CASES / "race_one_inverter_tt.out").read_text()
     text = text.replace("point ramp_ns 10\n", "point ramp_ns X\n").replace("point ramp_ns 25\n", "point ramp_ns 10\n")
     text = text.replace("point ramp_ns X\n", "point ramp_ns 25\n")
     with pytest.raises(StudyError, match="points .* found"):
@@ -172,7 +172,7 @@ def test_race_log_with_ramps_out_of_order_fails():
 
 
 def test_figure_before_the_first_marker_fails():
-    text = "supply = 1.2\n" + (CASES / "race_one_inverter_tt.log").read_text()
+    text = "supply = 1.2\n" + (CASES / "race_one_inverter_tt.out").read_text()
     with pytest.raises(StudyError, match="supply found before the first marker"):
         run.race_figures(run.parse(text), VDD, LIMIT)
 
@@ -180,7 +180,7 @@ def test_figure_before_the_first_marker_fails():
 # tD-Q
 
 def test_tdq_log_gives_the_least_per_edge_and_the_kit():
-    figures = run.tdq_figures(blocks("tdq_one_inverter_tt.log"), VDD)
+    figures = run.tdq_figures(blocks("tdq_one_inverter_tt.out"), VDD)
     assert figures[("cell", "rise")] == pytest.approx((304.8, 110), abs=0.05)
     assert figures[("cell", "fall")] == pytest.approx((342.9, 175), abs=0.05)
     assert figures[("kit", "rise")] == pytest.approx((388.3, 125), abs=0.05)
@@ -231,14 +231,14 @@ def test_q_switching_before_the_edge_fails():
 
 @pytest.mark.parametrize("name", ["kit_clock_q_rise", "q_end_fall", "clock_slew", "supply"])
 def test_tdq_missing_measurement_fails(name):
-    parsed = blocks("tdq_one_inverter_tt.log")
+    parsed = blocks("tdq_one_inverter_tt.out")
     del parsed["point offset_ps 200"][name]
     with pytest.raises(StudyError, match=f"{name} was not measured"):
         run.tdq_figures(parsed, VDD)
 
 
 def test_tdq_clock_slew_just_past_two_percent_fails():
-    parsed = blocks("tdq_one_inverter_tt.log")
+    parsed = blocks("tdq_one_inverter_tt.out")
     parsed["point offset_ps 90"]["clock_slew"] = 0.10199e-9
     run.tdq_figures(copy.deepcopy(parsed), VDD)
     parsed["point offset_ps 90"]["clock_slew"] = 0.10201e-9
@@ -247,7 +247,7 @@ def test_tdq_clock_slew_just_past_two_percent_fails():
 
 
 def test_tdq_log_from_the_old_offset_list_fails():
-    text = (CASES / "tdq_one_inverter_tt.log").read_text()
+    text = (CASES / "tdq_one_inverter_tt.out").read_text()
     text = text[:text.index("point offset_ps 30")]
     with pytest.raises(StudyError, match="points .* found"):
         run.tdq_figures(run.parse(text), VDD)
@@ -256,14 +256,14 @@ def test_tdq_log_from_the_old_offset_list_fails():
 # clock
 
 def test_clock_log_gives_capacitance_and_energy():
-    capacitance, energy = run.clock_figures(blocks("clock_two_inverters_tt.log"), VDD)
+    capacitance, energy = run.clock_figures(blocks("clock_two_inverters_tt.out"), VDD)
     assert capacitance == pytest.approx((4.49779e-15 / VDD * 1e15, 0))
     assert energy == pytest.approx((1.64899e-14 * VDD * 1e15, 1))
 
 
 @pytest.mark.parametrize("first, second", [(4.0e-15, 5.0e-15), (5.0e-15, 4.0e-15)])
 def test_capacitance_and_energy_are_the_greater_over_d_in_either_order(first, second):
-    parsed = blocks("clock_two_inverters_tt.log")
+    parsed = blocks("clock_two_inverters_tt.out")
     values = parsed[""]
     for level, charge in (("0", first), ("1", second)):
         values[f"charge_clk_rise_{level}"] = -charge
@@ -277,7 +277,7 @@ def test_capacitance_and_energy_are_the_greater_over_d_in_either_order(first, se
 
 @pytest.mark.parametrize("returned, passes", [(0.9501, True), (0.9499, False), (1.0499, True), (1.0501, False)])
 def test_clk_charge_balance_just_inside_and_just_past_five_percent(returned, passes):
-    parsed = blocks("clock_two_inverters_tt.log")
+    parsed = blocks("clock_two_inverters_tt.out")
     parsed[""]["charge_clk_fall_1"] = 4.49764e-15 * returned
     if passes:
         run.clock_figures(parsed, VDD)
@@ -287,14 +287,14 @@ def test_clk_charge_balance_just_inside_and_just_past_five_percent(returned, pas
 
 
 def test_clock_q_not_holding_d_fails():
-    parsed = blocks("clock_two_inverters_tt.log")
+    parsed = blocks("clock_two_inverters_tt.out")
     parsed[""]["q_level_1"] = VDD - 0.121
     with pytest.raises(StudyError, match="does not hold D"):
         run.clock_figures(parsed, VDD)
 
 
 def test_clock_without_supply_charge_fails():
-    parsed = blocks("clock_two_inverters_tt.log")
+    parsed = blocks("clock_two_inverters_tt.out")
     parsed[""]["charge_vdd_0"] = 1e-18
     with pytest.raises(StudyError, match="no charge drawn"):
         run.clock_figures(parsed, VDD)
@@ -302,16 +302,16 @@ def test_clock_without_supply_charge_fails():
 
 def test_garbled_clock_log_fails():
     with pytest.raises(StudyError, match="no number in ngspice line"):
-        blocks("clock_garbled.log")
+        blocks("clock_garbled.out")
 
 
 def test_clock_log_missing_a_measurement_fails():
     with pytest.raises(StudyError, match="charge_clk_rise_1 was not measured"):
-        run.clock_figures(blocks("clock_missing_charge.log"), VDD)
+        run.clock_figures(blocks("clock_missing_charge.out"), VDD)
 
 
 def test_clock_log_with_a_marker_fails():
-    text = "point offset_ps 1\n" + (CASES / "clock_two_inverters_tt.log").read_text()
+    text = "point offset_ps 1\n" + (CASES / "clock_two_inverters_tt.out").read_text()
     with pytest.raises(StudyError, match="unexpected markers"):
         run.clock_figures(run.parse(text), VDD)
 
