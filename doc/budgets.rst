@@ -33,9 +33,9 @@ Measured
 
 These are the stage times that ``.ci/run`` printed under
 ``taskset -c 0,1 bash .ci/run`` with an empty HOME, for a clean clone of the
-commit "Placement that shares gate columns only without a wait; the
-least-width placement with the fewest Metal2 wires is kept; MUX2_X1 at 14
-sites", with TINV_X1, MUX2_X1 and DLAT_C2MOS_X1 in the library. Only the stages built so far
+commit "Clock study fixtures as .out files, since .gitignore hides .log",
+with TINV_X1, MUX2_X1, DLAT_C2MOS_X1 and DFF_TGMS_X1 in the library and the
+race bench at tt and ss. Only the stages built so far
 are timed, and the open stages stand in ``signoff/pending`` as
 ``plan:budget:ci_two_cores``.
 
@@ -45,10 +45,10 @@ are timed, and the open stages stand in ``signoff/pending`` as
    * - stage
      - time
    * - install
-     - 9 s
+     - 14 s
    * - ``make test`` (core build and pytest)
-     - 69 s
+     - 118 s
    * - ``make`` (layouts, LEF and ``signoff run`` with its faults)
-     - 66 s
+     - 145 s
    * - whole run
-     - 144 s
+     - 277 s
