@@ -29,15 +29,16 @@ build/gds/%.gds: cells/$$*/$$*.py $(CORE) $(wildcard pcells/python/bosk/*.py) te
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -rd cell=$* -rd out=$@ -r tools/draw_cell.py
 
-lef: build/lef/bosk.lef
+lef: build/lef/bosk.lef build/lef/bosk_sites.lef
 
-build/lef/bosk.lef: $(GDS) $(CELLS:%=cells/%/pins.json) tools/write_lef.py
+build/lef/bosk.lef build/lef/bosk_sites.lef &: $(GDS) $(CELLS:%=cells/%/pins.json) tools/write_lef.py
 	@mkdir -p build/lef
-	$(PYTHON_EXE) tools/write_lef.py $(CELLS:%=--gds build/gds/%.gds) $(CELLS:%=--pins cells/%/pins.json) --out $@
+	$(PYTHON_EXE) tools/write_lef.py $(CELLS:%=--gds build/gds/%.gds) $(CELLS:%=--pins cells/%/pins.json) --out build/lef/bosk.lef --sites-out build/lef/bosk_sites.lef
 
 # Copy the built views over the committed ones after a change that moves them
 views: lef
 	cp build/lef/bosk.lef lef/bosk.lef
+	cp build/lef/bosk_sites.lef lef/bosk_sites.lef
 
 signoff: cells lef
 	signoff run signoff/bosk.toml

@@ -316,6 +316,20 @@ each piece is built.
        DLAT_C2MOS_X1 at tt and ss. The leakage rows will cover the
        off current when the leakage bench is built; until then they stand in
        ``signoff/pending``.
+   * - R15
+     - Where ``abutment`` could not place a double-height cell, an OpenROAD
+       placement check was to stand in. It reads only LEF abstracts, so an
+       EBUF_X8 whose Activ ends 0.05 um from its side next to a cell with
+       Activ 0.11 um inside would pass it with 0.16 um against Act.b 0.21 um.
+     - not graded
+     - The ``abutment`` check serves mixed heights. If it can't, the item
+       stays open with a ``tool:`` reason and the kit's DRC deck on EBUF_X8
+       abutted in both flips stands in.
+     - Not covered yet. EBUF_X8 does not draw, so the ``abutment`` check has
+       no double-height cell, and ``plan:cell:EBUF_X8`` stands in
+       ``signoff/pending``. The core already keeps half of each layer's
+       spacing from every cell edge (the document "PCell library", section
+       "Geometry guarantee").
    * - R14
      - The primitives read a bare number as um, while the kit's ``Numeric``
        reads it in metres. So ``"1e-6"``, which is 1 um in SG13_dev, was

@@ -203,6 +203,18 @@ fails, or which the geometry guarantee refuses, is passed over, and a wider
 candidate is tried only when all narrower ones fail. Where none succeeds, the
 message reports the first candidate's failure.
 
+Double-height cells
+-------------------
+
+A template of two rows (``templates/double.json``) gives a double-height
+cell. Each device names its half, 0 for the lower and 1 for the upper. The
+core places each half as it places a single-height cell, pairs the halves'
+placements by width, and lays the upper half as the mirror of the lower one
+about the middle VDD rail, so both VSS rails are outside. The router then
+works on all 19 rows at once, and a net that has terminals in both halves
+crosses the middle rail on Metal2. A small buffer over both halves draws and
+passes the kit's DRC deck. EBUF_X8 does not route yet.
+
 Loading in KLayout
 ------------------
 

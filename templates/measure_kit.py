@@ -5,7 +5,8 @@ Every figure is taken from the drawn shapes of the reference cell. The rails
 are found as the Metal1 pin rectangles that cross the whole cell at its bottom
 and top edges, and the ties, NWell, pSD and tie contacts are then found from
 the rails. A shape that is missing, not a rectangle or not unique stops the
-run with a message, and nothing is written.
+run with a message, and nothing is written. With --double the measurement is
+mirrored about its VDD rail into the double-height template instead.
 """
 
 import argparse
@@ -19,6 +20,7 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DEFAULT_OUT = os.path.join(ROOT, "templates", "single.json")
+DEFAULT_DOUBLE_OUT = os.path.join(ROOT, "templates", "double.json")
 DEFAULT_CELL = "sg13g2_inv_1"
 STDCELL_DIR = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
 KIT_GDS = os.path.join(STDCELL_DIR, "gds", "sg13g2_stdcell.gds")
@@ -306,8 +308,57 @@ def measure(gds_path, cell_name, lef_paths):
     }
 
 
+def mirrored(single):
+    """Return the double-height template: the single-height one below, mirrored about its VDD rail above.
+
+    The keys of the single-height template keep the lower half's values, with the double height, and
+    the extra keys give the whole cell from y = 0 to the top VSS rail.
+    """
+    def nm(key):
+        return round(single[key] * 1000)
+
+    def um(value):
+        return round(value / 1000, 3)
+
+    height = nm("height_um")
+    mirror = nm("vdd_rail_y_um")
+    tie_half = nm("tie_width_um") / 2
+
+    # Mirror preconditions
+    if nm("vss_rail_y_um") != 0 or mirror != height:
+        raise TemplateError("the rails are at y = %s and %s um, not on the cell edges 0 and %s um, so the cell "
+                            "cannot be mirrored about its VDD rail"
+                            % (single["vss_rail_y_um"], single["vdd_rail_y_um"], single["height_um"]))
+    if nm("nwell_top_um") < mirror:
+        raise TemplateError("NWell top %s um is below the VDD rail at %s um, so the mirrored halves "
+                            "would not share one NWell" % (single["nwell_top_um"], single["vdd_rail_y_um"]))
+    if nm("psd_pmos_top_um") > mirror - tie_half:
+        raise TemplateError("pSD over the PMOS reaches %s um, over the VDD tie from %s um, so the mirrored "
+                            "pSD bands would cover the shared VDD tie"
+                            % (single["psd_pmos_top_um"], um(mirror - tie_half)))
+
+    def flipped(bottom, top):
+        return [um(2 * mirror - nm(top)), um(2 * mirror - nm(bottom))]
+
+    double = dict(single)
+    double["generated_by"] = "%s, mirrored about y = %s (--double)" % (single["generated_by"], um(mirror))
+    double["height_um"] = um(2 * height)
+    double.update({
+        "mirror_y_um": um(mirror),
+        "vss_rails_y_um": [um(0), um(2 * mirror)],
+        "vdd_rails_y_um": [um(mirror)],
+        "nwell_span_um": [single["nwell_bottom_um"], um(2 * mirror - nm("nwell_bottom_um"))],
+        "psd_pmos_spans_um": [[single["psd_pmos_bottom_um"], single["psd_pmos_top_um"]],
+                              flipped("psd_pmos_bottom_um", "psd_pmos_top_um")],
+        "psd_tie_spans_um": [[single["psd_tie_bottom_um"], single["psd_tie_top_um"]],
+                             flipped("psd_tie_bottom_um", "psd_tie_top_um")],
+    })
+    return double
+
+
 def render(template):
-    return json.dumps(template, indent=2) + "\n"
+    lines = ["  %s: %s" % (json.dumps(key), json.dumps(value)) for key, value in template.items()]
+    return "{\n" + ",\n".join(lines) + "\n}\n"
 
 
 def first_difference(measured, committed):
@@ -342,14 +393,22 @@ def main(argv=None):
     parser.add_argument("--cell", default=DEFAULT_CELL, help="reference cell (default: %(default)s)")
     parser.add_argument("--lef", action="append",
                         help="LEF holding SITE %s, may be repeated (default: the kit's tech and stdcell LEF)" % SITE)
-    parser.add_argument("--out", default=DEFAULT_OUT, help="template file to write or check")
-    parser.add_argument("--check", action="store_true", help="compare with --out instead of writing it")
+    outputs = parser.add_mutually_exclusive_group()
+    outputs.add_argument("--out", default=DEFAULT_OUT, help="single-height template to write or check")
+    outputs.add_argument("--double", nargs="?", const=DEFAULT_DOUBLE_OUT, metavar="OUT",
+                         help="write or check the double-height template at OUT instead "
+                              "(default OUT: templates/double.json)")
+    parser.add_argument("--check", action="store_true", help="compare with the template file instead of writing it")
     args = parser.parse_args(argv)
+    if args.double:
+        args.out = args.double
 
     try:
         gds_path = args.gds or kit_path(KIT_GDS)
         lef_paths = args.lef or [kit_path(path) for path in KIT_LEFS]
         template = measure(gds_path, args.cell, lef_paths)
+        if args.double:
+            template = mirrored(template)
 
         if args.check:
             try:

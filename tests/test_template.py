@@ -4,6 +4,7 @@ The damaged copies are built from the kit GDS in each test's temporary folder,
 so no kit layout is kept in the repository.
 """
 
+import importlib.util
 import json
 import os
 import subprocess
@@ -15,6 +16,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOOL = os.path.join(ROOT, "templates", "measure_kit.py")
 COMMITTED = os.path.join(ROOT, "templates", "single.json")
+COMMITTED_DOUBLE = os.path.join(ROOT, "templates", "double.json")
 CASES = os.path.join(ROOT, "tests", "cases", "template")
 CELL = "sg13g2_inv_1"
 
@@ -29,6 +31,8 @@ BOUNDARY = (189, 4)
 
 VSS_PIN = db.Box(0, -220, 1440, 220)
 VDD_PIN = db.Box(0, 3560, 1440, 4000)
+KIT_NWELL = db.Box(-240, 1750, 1680, 4170)
+KIT_PSD_PMOS = db.Box(-70, 1760, 1510, 3600)
 
 
 @pytest.fixture(scope="module")
@@ -332,3 +336,130 @@ def test_psd_overhang_differs(kit_gds, tmp_path, old, new):
 def test_boundary_removed(kit_gds, tmp_path):
     gds = damaged(kit_gds, tmp_path, remove(BOUNDARY, db.Box(0, 0, 1440, 3780)))
     refused(run("--gds", gds, "--out", measured_out(tmp_path)), "missing: cell boundary", "prBoundary 189/4")
+
+
+# Double-height template
+
+def load_tool():
+    spec = importlib.util.spec_from_file_location("measure_kit", TOOL)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def read_json(path):
+    with open(path, encoding="utf-8") as handle:
+        return json.load(handle)
+
+
+def test_committed_double_template_matches_kit(kit_gds, tmp_path):
+    out = str(tmp_path / "double.json")
+    result = run("--double", out)
+    assert result.returncode == 0, result.stderr
+    with open(COMMITTED_DOUBLE, "rb") as committed, open(out, "rb") as fresh:
+        assert fresh.read() == committed.read()
+
+    check = run("--check", "--double")
+    assert check.returncode == 0, check.stderr
+
+
+def test_committed_double_figures():
+    single = read_json(COMMITTED)
+    double = read_json(COMMITTED_DOUBLE)
+    assert double["generated_by"].startswith("templates/measure_kit.py from sg13g2_inv_1")
+    assert double["height_um"] == 7.56
+    for key, value in single.items():
+        if key not in ("generated_by", "height_um"):
+            assert double[key] == value, key
+    assert double["mirror_y_um"] == 3.78
+    assert double["vss_rails_y_um"] == [0.0, 7.56]
+    assert double["vdd_rails_y_um"] == [3.78]
+    assert double["nwell_span_um"] == [1.75, 5.81]
+    assert double["psd_pmos_spans_um"] == [[1.76, 3.60], [3.96, 5.80]]
+    assert double["psd_tie_spans_um"] == [[-0.18, 0.18], [7.38, 7.74]]
+
+
+def test_double_and_single_outputs_exclusive(tmp_path):
+    result = run("--out", str(tmp_path / "single.json"), "--double", str(tmp_path / "double.json"))
+    refused(result, "not allowed with")
+    assert not os.listdir(tmp_path)
+
+
+def test_double_check_names_first_difference(kit_gds, tmp_path):
+    template = read_json(COMMITTED_DOUBLE)
+    template["nwell_span_um"] = [1.75, 5.8]
+    stale = tmp_path / "double.json"
+    stale.write_text(json.dumps(template, indent=2), encoding="utf-8")
+
+    result = run("--check", "--double", str(stale))
+    assert result.returncode == 1, result.stderr
+    assert "nwell_span_um" in result.stderr
+
+
+@pytest.mark.parametrize("content", [None, "{\n  \"height_um\": 7.56,\n", "[7.56]\n"])
+def test_double_check_unreadable_committed(kit_gds, tmp_path, content):
+    committed = tmp_path / "double.json"
+    if content is not None:
+        committed.write_text(content, encoding="utf-8")
+    refused(run("--check", "--double", str(committed)), str(committed))
+
+
+def test_double_missing_gds(tmp_path):
+    gds = str(tmp_path / "nokit.gds")
+    out = str(tmp_path / "double.json")
+    refused(run("--gds", gds, "--double", out), gds, "not found")
+    assert not os.path.exists(out)
+
+
+def test_double_garbled_gds(tmp_path):
+    gds = os.path.join(CASES, "garbled_stream.txt")
+    out = str(tmp_path / "double.json")
+    refused(run("--gds", gds, "--double", out), gds, "cannot read GDS")
+    assert not os.path.exists(out)
+
+
+def test_double_missing_site(kit_gds, tmp_path):
+    out = str(tmp_path / "double.json")
+    refused(run("--lef", os.path.join(CASES, "no_site.lef"), "--double", out), "missing: SITE CoreSite")
+    assert not os.path.exists(out)
+
+
+def test_double_nwell_reaching_the_vdd_rail(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(NWELL, KIT_NWELL), add(NWELL, db.Box(-240, 1750, 1680, 3780)))
+    out = str(tmp_path / "double.json")
+    result = run("--gds", gds, "--double", out)
+    assert result.returncode == 0, result.stderr
+    assert read_json(out)["nwell_span_um"] == [1.75, 5.81]
+
+
+def test_double_nwell_short_of_the_vdd_rail(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(NWELL, KIT_NWELL), add(NWELL, db.Box(-240, 1750, 1680, 3775)))
+    out = str(tmp_path / "double.json")
+    refused(run("--gds", gds, "--double", out), "NWell top 3.775 um is below the VDD rail")
+    assert not os.path.exists(out)
+
+
+def test_double_psd_up_to_the_vdd_tie(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(PSD, KIT_PSD_PMOS), add(PSD, db.Box(-70, 1760, 1510, 3630)))
+    out = str(tmp_path / "double.json")
+    result = run("--gds", gds, "--double", out)
+    assert result.returncode == 0, result.stderr
+    assert read_json(out)["psd_pmos_spans_um"] == [[1.76, 3.63], [3.93, 5.8]]
+
+
+def test_double_psd_over_the_vdd_tie(kit_gds, tmp_path):
+    gds = damaged(kit_gds, tmp_path, remove(PSD, KIT_PSD_PMOS), add(PSD, db.Box(-70, 1760, 1510, 3635)))
+    out = str(tmp_path / "double.json")
+    refused(run("--gds", gds, "--double", out), "pSD over the PMOS reaches 3.635 um, over the VDD tie from 3.63 um")
+    assert not os.path.exists(out)
+
+
+@pytest.mark.parametrize("key, value", [("vss_rail_y_um", 0.005), ("vss_rail_y_um", -0.005),
+                                        ("vdd_rail_y_um", 3.785), ("vdd_rail_y_um", 3.775)])
+def test_double_rails_off_the_cell_edges(key, value):
+    tool = load_tool()
+    single = read_json(COMMITTED)
+    assert tool.mirrored(single)["vss_rails_y_um"] == [0.0, 7.56]
+    single[key] = value
+    with pytest.raises(tool.TemplateError, match="not on the cell edges"):
+        tool.mirrored(single)

@@ -10,7 +10,7 @@ root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root / "pcells" / "python"))
 
 import bosk  # noqa: E402
-from bosk import draw  # noqa: E402
+from bosk import draw, template  # noqa: E402
 
 library = bosk.register()
 
@@ -28,7 +28,9 @@ spec.loader.exec_module(recipe)
 
 start = time.perf_counter()
 try:
-    result = draw.write_gds(target, recipe.NAME, recipe.devices(), recipe.PINS)
+    shape = getattr(recipe, "TEMPLATE", "single")
+    result = draw.write_gds(target, recipe.NAME, recipe.devices(), recipe.PINS,
+                            template.load(root / "templates" / f"{shape}.json"))
 except Exception as error:  # noqa: BLE001
     raise RuntimeError(f"draw_cell.py: {name}: {error}") from None
 seconds = time.perf_counter() - start

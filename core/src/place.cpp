@@ -472,18 +472,19 @@ static Assignment assign_exact(const Cell &cell, const Ordering &on, const Order
     return a;
 }
 
-void Cell::place() {
-    if (placed) throw Error(BOSK_ERR_STATE, "cell " + name + " is already placed");
-    if (segments.empty()) throw Error(BOSK_ERR_ARGUMENT, "cell " + name + " has no device");
-
+// Placements of one half of a cell: the best ranked, then the listed order whatever its rank
+static std::vector<Placement> half_placements(const Cell &cell, int half) {
+    const auto &segments = cell.segments;
+    const std::string &name = cell.name;
     std::vector<int> by_type[2];
-    for (size_t i = 0; i < segments.size(); ++i) by_type[segments[i].type].push_back(static_cast<int>(i));
+    for (size_t i = 0; i < segments.size(); ++i)
+        if (segments[i].half == half) by_type[segments[i].type].push_back(static_cast<int>(i));
     // the listed order comes last, so that it is tried once the narrower trails have failed
     std::vector<Ordering> options[2];
     for (int t = 0; t < 2; ++t) {
-        options[t] = Trails(*this, by_type[t]).find();
+        options[t] = Trails(cell, by_type[t]).find();
         if (options[t].empty()) throw Error(BOSK_ERR_INTERNAL, "cell " + name + ": no diffusion ordering was found within the search limit");
-        options[t].push_back(listed_order(*this, by_type[t]));
+        options[t].push_back(listed_order(cell, by_type[t]));
     }
     const size_t listed[2] = {options[0].size() - 1, options[1].size() - 1};
 
@@ -497,7 +498,7 @@ void Cell::place() {
     for (size_t a = 0; a < options[0].size(); ++a)
         for (size_t b = 0; b < options[1].size(); ++b)
             for (Sharing sharing : {Sharing::next, Sharing::free, Sharing::anchored})
-                found.push_back({assign(*this, options[0][a], options[1][b], sharing), a, b});
+                found.push_back({assign(cell, options[0][a], options[1][b], sharing), a, b});
     auto rank = [&] {
         std::stable_sort(found.begin(), found.end(), [](const Option &x, const Option &y) {
             return std::tie(x.assignment.width, x.assignment.gate_columns) < std::tie(y.assignment.width, y.assignment.gate_columns);
@@ -515,12 +516,12 @@ void Cell::place() {
         int bound = INT_MAX;
         for (auto &o : found)
             if (o.n == a && o.p == b) bound = std::min(bound, o.assignment.width);
-        Assignment exact = assign_exact(*this, options[0][a], options[1][b], bound);
+        Assignment exact = assign_exact(cell, options[0][a], options[1][b], bound);
         if (exact.width != INT_MAX) found.push_back({exact, a, b});
     }
     rank();
 
-    placements.clear();
+    std::vector<Placement> placements;
     std::set<std::string> seen;
     size_t ranked = 0;
     for (auto &o : found) {
@@ -544,8 +545,43 @@ void Cell::place() {
         }
         if (!seen.insert(signature).second) continue;
         pl.columns = o.assignment.width;
+        pl.listed = as_listed;
         placements.push_back(std::move(pl));
         ++ranked;
+    }
+    return placements;
+}
+
+void Cell::place() {
+    if (placed) throw Error(BOSK_ERR_STATE, "cell " + name + " is already placed");
+    if (segments.empty()) throw Error(BOSK_ERR_ARGUMENT, "cell " + name + " has no device");
+    placements = half_placements(*this, 0);
+    if (halves == 2) {
+        // the two halves side by side in every pairing, narrowest first; the listed pairing is kept
+        std::vector<Placement> upper = half_placements(*this, 1);
+        struct Pairing {
+            size_t lower, upper;
+            int columns;
+        };
+        std::vector<Pairing> pairings;
+        for (size_t a = 0; a < placements.size(); ++a)
+            for (size_t b = 0; b < upper.size(); ++b)
+                pairings.push_back({a, b, std::max(placements[a].columns, upper[b].columns)});
+        std::stable_sort(pairings.begin(), pairings.end(), [](const Pairing &x, const Pairing &y) {
+            return std::tie(x.columns, x.lower) < std::tie(y.columns, y.lower);
+        });
+        std::vector<Placement> joined;
+        for (auto &p : pairings) {
+            bool listed = placements[p.lower].listed && upper[p.upper].listed;
+            if (joined.size() >= placements_kept && !listed) continue;
+            Placement pl = placements[p.lower];
+            pl.runs[2] = upper[p.upper].runs[0];
+            pl.runs[3] = upper[p.upper].runs[1];
+            pl.columns = p.columns;
+            pl.listed = listed;
+            joined.push_back(std::move(pl));
+        }
+        placements = std::move(joined);
     }
     take_placement(0);
 }
@@ -560,10 +596,11 @@ void Cell::take_placement(size_t k) {
     routed_ok = false;
     metal2_wires = 0;
     placement = k;
-    strips[0].type = BOSK_NMOS;
-    strips[0].runs = placements[k].runs[0];
-    strips[1].type = BOSK_PMOS;
-    strips[1].runs = placements[k].runs[1];
+    for (int i = 0; i < 4; ++i) {
+        strips[i].type = i % 2 ? BOSK_PMOS : BOSK_NMOS;
+        strips[i].half = i / 2;
+        strips[i].runs = placements[k].runs[i];
+    }
     columns = placements[k].columns;
     placed = true;
     lay_fixed();
@@ -576,7 +613,57 @@ void Cell::lay_fixed() {
     fixed_bands.reset();
     terminals.clear();
     const int64_t width = column_pitch * columns;
-    const int64_t top = tmpl.height;
+    const int64_t half_height = row_pitch * (rules::rows - 1);
+    for (int half = 0; half < halves; ++half) {
+        size_t first_shape = fixed.size(), first_terminal = terminals.size();
+        lay_half(half);
+        if (half == 0) continue;
+
+        // the upper half mirrors the lower one about the middle rail
+        auto mirror = [&](Rect r) { return Rect{r.x0, 2 * half_height - r.y1, r.x1, 2 * half_height - r.y0}; };
+        for (size_t i = first_shape; i < fixed.size(); ++i) fixed[i].rect = mirror(fixed[i].rect);
+        for (size_t i = first_terminal; i < terminals.size(); ++i)
+            for (auto &a : terminals[i].access) {
+                int kind, c, r;
+                node_of(a.node, kind, c, r);
+                a.node = node_key(kind, c, 2 * (rules::rows - 1) - r);
+                a.stub = mirror(a.stub);
+            }
+    }
+
+    // One terminal for each supply, reached from beside any of its rails. The VSS rails of a double-height cell
+    // are joined outside it, as the rows' rails are.
+    for (int net = 0; net < 2; ++net) {
+        Terminal *first = nullptr;
+        for (auto &t : terminals) {
+            if (t.net != net || t.what != "rail") continue;
+            if (!first) {
+                first = &t;
+                continue;
+            }
+            first->access.insert(first->access.end(), t.access.begin(), t.access.end());
+            t.access.clear();
+        }
+    }
+    terminals.erase(std::remove_if(terminals.begin(), terminals.end(), [](const Terminal &t) { return t.what == "rail" && t.access.empty(); }),
+                    terminals.end());
+    // the middle rail, its tie and its contacts are laid by both halves; keep one of each
+    std::vector<Shape> kept;
+    for (auto &shape : fixed) {
+        bool repeat = std::any_of(kept.begin(), kept.end(), [&](const Shape &k) {
+            return k.layer == shape.layer && k.net == shape.net && k.tag == shape.tag && k.rect.x0 == shape.rect.x0 &&
+                   k.rect.y0 == shape.rect.y0 && k.rect.x1 == shape.rect.x1 && k.rect.y1 == shape.rect.y1;
+        });
+        if (!repeat || (shape.tag != Tag::rail && shape.tag != Tag::tie)) kept.push_back(shape);
+    }
+    fixed = std::move(kept);
+    fixed.push_back({BOSK_LAYER_BOUNDARY, {0, 0, width, half_height * halves}, -1, Tag::none});
+}
+
+// The fixed shapes and terminals of one half, in the lower half's coordinates
+void Cell::lay_half(int half) {
+    const int64_t width = column_pitch * columns;
+    const int64_t top = row_pitch * (rules::rows - 1);
     const int64_t pad_y = row_y(pin_row());
 
     n_top = nmos_top(tmpl);
@@ -595,7 +682,6 @@ void Cell::lay_fixed() {
     fixed.push_back({BOSK_LAYER_NWELL, {-tmpl.nwell_overhang, tmpl.nwell_bottom, width + tmpl.nwell_overhang, tmpl.nwell_top}, -1, Tag::none});
     fixed.push_back({BOSK_LAYER_PSD, {-tmpl.psd_overhang, tmpl.psd_pmos_bottom, width + tmpl.psd_overhang, tmpl.psd_pmos_top}, -1, Tag::none});
     fixed.push_back({BOSK_LAYER_PSD, {-tmpl.psd_overhang, tmpl.psd_tie_bottom, width + tmpl.psd_overhang, tmpl.psd_tie_top}, -1, Tag::none});
-    fixed.push_back({BOSK_LAYER_BOUNDARY, {0, 0, width, top}, -1, Tag::none});
 
     // rail terminals, reached from the row beside each rail
     for (int net = 0; net < 2; ++net) {
@@ -613,6 +699,7 @@ void Cell::lay_fixed() {
 
     const int64_t pin_half = pin_height / 2;
     for (auto &strip : strips) {
+        if (strip.half != half) continue;
         bool nmos = strip.type == BOSK_NMOS;
         // contact pads keep clear of the rails and of a pin on the pin row
         int64_t contact_low = nmos ? half_rail + M1_e + M1_c1 : pad_y + pin_half + M1_b + M1_c1;

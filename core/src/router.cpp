@@ -171,7 +171,7 @@ static bool owned_by_other(const Cell &cell, int net, long key) {
 }
 
 std::string node_refusal(const Cell &cell, int net, int kind, int column, int row) {
-    if (column < 0 || column >= cell.columns || row < 0 || row >= rules::rows) return "node is outside the cell";
+    if (column < 0 || column >= cell.columns || row < 0 || row >= cell.row_count()) return "node is outside the cell";
     long key = node_key(kind, column, row);
     if (owned_by_other(cell, net, key)) return "node is owned by net " + cell.net_names[cell.owner.at(key)];
     return conflict(cell, node_shapes(kind, column, row, net), net);
@@ -185,13 +185,13 @@ struct State {
 
 class Search {
 public:
-    Search(Cell &cell, int net) : cell_(cell), net_(net), size_(layers * cell.columns * rules::rows) {}
+    Search(Cell &cell, int net) : cell_(cell), net_(net), rows_(cell.row_count()), size_(layers * cell.columns * rows_) {}
 
-    int index(int layer, int column, int row) const { return (layer * cell_.columns + column) * rules::rows + row; }
+    int index(int layer, int column, int row) const { return (layer * cell_.columns + column) * rows_ + row; }
     State state(int i) const {
-        int row = i % rules::rows;
-        int column = (i / rules::rows) % cell_.columns;
-        return {i / (rules::rows * cell_.columns), column, row};
+        int row = i % rows_;
+        int column = (i / rows_) % cell_.columns;
+        return {i / (rows_ * cell_.columns), column, row};
     }
     static int kind(int layer) { return layer == 0 ? BOSK_NODE_POLY : layer == 1 ? BOSK_NODE_METAL1 : BOSK_NODE_METAL2; }
     static int layer_index(int kind) { return kind == BOSK_NODE_POLY ? 0 : kind == BOSK_NODE_METAL1 ? 1 : 2; }
@@ -266,7 +266,7 @@ public:
             const int dc[4] = {1, -1, 0, 0}, dr[4] = {0, 0, 1, -1};
             for (int d = 0; d < 4; ++d) {
                 int c = s.column + dc[d], r = s.row + dr[d];
-                if (c < 0 || c >= cell_.columns || r < 0 || r >= rules::rows) continue;
+                if (c < 0 || c >= cell_.columns || r < 0 || r >= rows_) continue;
                 next.push_back({index(s.layer, c, r), step_cost[s.layer]});
             }
             if (s.layer == 0) next.push_back({index(1, s.column, s.row), cont_cost});
@@ -291,6 +291,7 @@ public:
 
     Cell &cell_;
     int net_;
+    int rows_;
     int size_;
 };
 
@@ -499,8 +500,9 @@ static bool route_net(Cell &cell, int net, std::string &why) {
     bool pin_row_only = true;
     auto is_pin_node = [&](int i) {
         State s = search.state(i);
-        if (s.layer != 1 || s.row < 2 || s.row > rules::rows - 3) return false;
-        if (pin_row_only && s.row != cell.pin_row()) return false;
+        int row = cell.local_row(s.row);
+        if (s.layer != 1 || row < 2 || row > rules::rows - 3) return false;
+        if (pin_row_only && row != cell.pin_row()) return false;
         return conflict(cell, pin_shapes(i), net).empty();
     };
     auto result = search.run(sources, is_pin_node, [](int) { return 0L; });

@@ -53,8 +53,10 @@ void node_of(long key, int &kind, int &column, int &row) {
 
 Cell::Cell(std::string n, const bosk_template &t) : name(std::move(n)), tmpl(t) {
     if (name.empty() || name.size() > 60) throw Error(BOSK_ERR_ARGUMENT, "cell name must have 1 to 60 characters");
-    if (tmpl.height != rules::row_pitch * (rules::rows - 1))
-        throw Error(BOSK_ERR_ARGUMENT, "template height " + std::to_string(tmpl.height) + " nm is not 9 rows of 420 nm");
+    const int64_t row_height = rules::row_pitch * (rules::rows - 1);
+    if (tmpl.height != row_height && tmpl.height != 2 * row_height)
+        throw Error(BOSK_ERR_ARGUMENT, "template height " + std::to_string(tmpl.height) + " nm is neither 9 nor 18 rows of 420 nm");
+    halves = static_cast<int>(tmpl.height / row_height);
     if (tmpl.site_width != rules::column_pitch)
         throw Error(BOSK_ERR_ARGUMENT, "template site width " + std::to_string(tmpl.site_width) + " nm is not 480 nm");
     if (tmpl.rail_width <= 0 || tmpl.tie_width <= 0 || tmpl.nwell_top <= tmpl.nwell_bottom ||
@@ -112,6 +114,8 @@ void Cell::add_device(const bosk_device &d) {
                                            (fingers == 1 ? " finger" : " fingers") + " makes a finger width of " +
                                            (narrow == wide ? std::to_string(narrow) : std::to_string(narrow) + " to " + std::to_string(wide)) +
                                            " nm, outside " + std::to_string(least) + " to " + std::to_string(most) + " nm");
+    if (d.half < 0 || d.half >= halves)
+        throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " half " + std::to_string(d.half) + " is outside 0 to " + std::to_string(halves - 1));
     if (std::string(d.gate) == d.drain || std::string(d.gate) == d.source)
         throw Error(BOSK_ERR_ARGUMENT, "device " + dn + " has its gate on its own diffusion");
 
@@ -129,6 +133,7 @@ void Cell::add_device(const bosk_device &d) {
             seg.gate = gate;
             seg.w = finger_w;
             seg.l = d.l;
+            seg.half = d.half;
             seg.drain = top;
             seg.source = s + 1 == d.stack ? net(d.source) : net(seg.name + ".x");
             top = seg.source;

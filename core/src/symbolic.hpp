@@ -23,6 +23,7 @@ struct Segment {
     int type = BOSK_NMOS;
     int drain = -1, gate = -1, source = -1;
     int64_t w = 0, l = 0;
+    int half = 0;
 };
 
 // A continuous piece of diffusion: gates in column order, nets between them
@@ -35,13 +36,15 @@ struct Run {
 
 struct Strip {
     int type = BOSK_NMOS;
+    int half = 0;
     std::vector<Run> runs;
 };
 
 // A placement: both strips' runs with their gate columns, and the cell's width in columns
 struct Placement {
-    std::vector<Run> runs[2];
+    std::vector<Run> runs[4];  // N and P of the lower half, then of the upper half
     int columns = 0;
+    bool listed = false;  // both strips in the order the cell lists its devices
 };
 
 enum class Tag { none, rail, tie, activ, gate, end_contact, diffusion_contact, poly_pad, cont_pad, via_pad, pin, wire, stub };
@@ -86,6 +89,7 @@ public:
 
     std::string name;
     bosk_template tmpl;
+    int halves = 1;
 
     std::vector<std::string> net_names;
     std::map<std::string, int> net_index;
@@ -97,7 +101,7 @@ public:
     bool placed = false;
     std::vector<Placement> placements;  // best first
     size_t placement = 0;
-    Strip strips[2];
+    Strip strips[4];
     int columns = 0;
     int64_t n_top = 0, p_bottom = 0;
 
@@ -121,10 +125,15 @@ public:
     void place();
     void take_placement(size_t k);
     void lay_fixed();
+    void lay_half(int half);
     void route();
     void drop_route();
 
     int pin_row() const { return rules::pin_row; }
+    // grid rows over the whole cell; row 9 of a double-height cell is its middle rail
+    int row_count() const { return (rules::rows - 1) * halves + 1; }
+    // the row of the lower half that a row of the cell mirrors
+    int local_row(int row) const { return row < rules::rows ? row : 2 * (rules::rows - 1) - row; }
 };
 
 // Top of the NMOS strip and bottom of the PMOS strip in a template

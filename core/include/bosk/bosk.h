@@ -44,7 +44,8 @@ typedef enum {
     BOSK_LAYER_BOUNDARY
 } bosk_layer;
 
-/* Measured single-height template (templates/single.json). */
+/* Measured template (templates/single.json). A height of two rows (templates/double.json) makes a double-height
+   cell, whose upper half mirrors the lower one about the middle VDD rail; the other values are the lower half's. */
 typedef struct {
     int64_t height;
     int64_t site_width;
@@ -73,6 +74,7 @@ typedef struct {
     int64_t l;
     int fingers;          /* parallel segments sharing w on the 5 nm grid; 0 takes the fewest that fit */
     int stack;            /* series devices, each of width w */
+    int half;             /* 0, or 1 for the upper, mirrored half of a double-height cell */
 } bosk_device;
 
 typedef struct {

@@ -30,7 +30,7 @@ class Template(ctypes.Structure):
 class Device(ctypes.Structure):
     _fields_ = [("type", ctypes.c_int), ("name", ctypes.c_char_p), ("drain", ctypes.c_char_p),
                 ("gate", ctypes.c_char_p), ("source", ctypes.c_char_p), ("w", ctypes.c_int64),
-                ("l", ctypes.c_int64), ("fingers", ctypes.c_int), ("stack", ctypes.c_int)]
+                ("l", ctypes.c_int64), ("fingers", ctypes.c_int), ("stack", ctypes.c_int), ("half", ctypes.c_int)]
 
 
 class Shape(ctypes.Structure):
@@ -134,8 +134,8 @@ class Cell:
             lib().bosk_cell_free(self.handle)
             self.handle = None
 
-    def add_device(self, kind, name, drain, gate, source, w, l, fingers=1, stack=1):
-        device = Device(kind, name.encode(), drain.encode(), gate.encode(), source.encode(), w, l, fingers, stack)
+    def add_device(self, kind, name, drain, gate, source, w, l, fingers=1, stack=1, half=0):
+        device = Device(kind, name.encode(), drain.encode(), gate.encode(), source.encode(), w, l, fingers, stack, half)
         check(lib().bosk_add_device(self.handle, ctypes.byref(device)))
 
     def add_pin(self, net):

@@ -1,0 +1,60 @@
+"""Double-height cells in the core: the upper half mirrors the lower one, and nets cross the middle rail on Metal2."""
+
+import pytest
+
+from conftest import ROOT, make_cell, recipe
+from bosk import core
+from bosk.template import load
+
+NMOS, PMOS = core.NMOS, core.PMOS
+
+
+@pytest.fixture
+def double():
+    return load(ROOT / "templates" / "double.json")
+
+
+def buffer_devices():
+    return [(NMOS, "n0", "Y", "A", "VSS", 1480, 130, 2, 1, 0), (PMOS, "p0", "Y", "A", "VDD", 2240, 130, 2, 1, 0),
+            (NMOS, "n1", "Z", "Y", "VSS", 1480, 130, 2, 1, 1), (PMOS, "p1", "Z", "Y", "VDD", 2240, 130, 2, 1, 1)]
+
+
+def test_buffer_over_both_halves_draws(double):
+    cell = make_cell("DBUF", buffer_devices(), ["A", "Z"], double)
+    cell.generate()
+    info = cell.info()
+    assert info.height == 7560
+    assert info.metal2_wires >= 1
+    shapes = cell.shapes()
+    rails = sorted((s.y0 + s.y1) // 2 for s in shapes if s.layer == core.LAYER_METAL1_PIN and s.net.decode() in ("VDD", "VSS"))
+    assert rails == [0, 3780, 7560]
+    vdd = [s for s in shapes if s.layer == core.LAYER_METAL1_PIN and s.net.decode() == "VDD"]
+    assert [(s.y0 + s.y1) // 2 for s in vdd] == [3780]
+    wells = [s for s in shapes if s.layer == core.LAYER_NWELL]
+    assert min(s.y0 for s in wells) == 1750 and max(s.y1 for s in wells) == 5810
+
+
+def test_upper_half_mirrors_the_lower_one(double):
+    lower = make_cell("LOW", [d[:9] + (0,) for d in buffer_devices()[:2]], ["A", "Y"], double)
+    upper = make_cell("UP", [d[:9] + (1,) for d in buffer_devices()[:2]], ["A", "Y"], double)
+    lower.generate()
+    upper.generate()
+    def layout(cell, flip):
+        return sorted((s.layer, s.x0, 7560 - s.y1 if flip else s.y0, s.x1, 7560 - s.y0 if flip else s.y1)
+                      for s in cell.shapes() if s.layer == core.LAYER_ACTIV)
+    assert layout(upper, True) == layout(lower, False)
+
+
+def test_half_outside_the_template_is_refused(double):
+    with pytest.raises(core.BoskError, match="half 1 is outside 0 to 0"):
+        make_cell("ONE", [(NMOS, "n", "Y", "A", "VSS", 740, 130, 1, 1, 1)], ["A", "Y"], load())
+    with pytest.raises(core.BoskError, match="half 2 is outside 0 to 1"):
+        make_cell("TWO", [(NMOS, "n", "Y", "A", "VSS", 740, 130, 1, 1, 2)], ["A", "Y"], double)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss plan:cell:EBUF_X8: the router does not complete the nets that "
+                                       "cross the middle rail of EBUF_X8")
+def test_ebuf_x8_draws(double):
+    r = recipe("EBUF_X8")
+    cell = make_cell(r.NAME, r.devices(), r.PINS, double)
+    cell.generate()
