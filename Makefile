@@ -25,7 +25,7 @@ cells: $(GDS)
 
 # the recipe path repeats the stem, which a plain pattern rule substitutes only once
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.py $(CORE) $(wildcard pcells/python/bosk/*.py) templates/single.json tools/draw_cell.py
+build/gds/%.gds: cells/$$*/$$*.py $(CORE) $(wildcard pcells/python/bosk/*.py) templates/single.json templates/double.json tools/draw_cell.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -rd cell=$* -rd out=$@ -r tools/draw_cell.py
 
