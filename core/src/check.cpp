@@ -681,16 +681,18 @@ std::vector<bosk_shape> generate(Cell &cell) {
     bosk_status first_status = BOSK_OK;
     size_t best = cell.placements.size();
     int best_columns = 0, best_wires = 0;
+    std::vector<bosk_shape> best_shapes;
     for (size_t k = 0; k < cell.placements.size(); ++k) {
         if (best < cell.placements.size() && cell.placements[k].columns > best_columns) break;
         if (k > 0) cell.take_placement(k);
         try {
             cell.route();
-            emit_guaranteed(cell);
+            std::vector<bosk_shape> shapes = emit_guaranteed(cell);
             if (best == cell.placements.size() || cell.metal2_wires < best_wires) {
                 best = k;
                 best_columns = cell.placements[k].columns;
                 best_wires = cell.metal2_wires;
+                best_shapes = std::move(shapes);
             }
         } catch (const Error &e) {
             if (e.status != BOSK_ERR_ROUTE && e.status != BOSK_ERR_RULE) throw;
@@ -704,6 +706,8 @@ std::vector<bosk_shape> generate(Cell &cell) {
         size_t others = cell.placements.size() - 1;
         throw Error(first_status, first + (others ? "\n  and the next " + std::to_string(others) + " placements fail as well" : ""));
     }
+    // the cell still holds the best route when no later placement was tried after it
+    if (cell.placement == best && cell.routed_ok) return best_shapes;
     cell.take_placement(best);
     cell.route();
     return emit_guaranteed(cell);
