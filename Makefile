@@ -1,6 +1,6 @@
 # BOSK: build the library and sign it off (make), or build the core and run the tests (make test)
 
-CELLS := TINV_X1 MUX2_X1 DLAT_C2MOS_X1 DFF_TGMS_X1
+CELLS := TINV_X1 MUX2_X1 DLAT_C2MOS_X1 DFF_TGMS_X1 EBUF_X8
 PYTHON_EXE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python

@@ -325,11 +325,13 @@ each piece is built.
      - The ``abutment`` check serves mixed heights. If it can't, the item
        stays open with a ``tool:`` reason and the kit's DRC deck on EBUF_X8
        abutted in both flips stands in.
-     - Not covered yet. EBUF_X8 does not draw, so the ``abutment`` check has
-       no double-height cell, and ``plan:cell:EBUF_X8`` stands in
-       ``signoff/pending``. The core already keeps half of each layer's
-       spacing from every cell edge (the document "PCell library", section
-       "Geometry guarantee").
+     - The ``abutment`` check of ``signoff run`` with EBUF_X8 in the
+       library. Its item ``rows_7.56um`` lays EBUF_X8 beside itself and
+       beside single-height cells stacked two to a row, ours and the kit's,
+       and passed with no violation on 31 junctions in 10 rows in the run
+       of the commit that added EBUF_X8. No ``tool:`` row is needed. The
+       core also keeps half of each layer's spacing from every cell edge
+       (the document "PCell library", section "Geometry guarantee").
    * - R14
      - The primitives read a bare number as um, while the kit's ``Numeric``
        reads it in metres. So ``"1e-6"``, which is 1 um in SG13_dev, was

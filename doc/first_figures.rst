@@ -22,18 +22,25 @@ inverter and a master transmission gate (N 0.42 um, P 0.64 um), C2MOS
 feedback stages of 0.42 um, a master inverter and slave transmission gate of
 N 0.74 um and P 1.12 um, a slave inverter of N 0.42 um and P 0.64 um and an
 output inverter of N 0.74 um and P 1.12 um. The document "Local clock study"
-chose the two-inverter scheme. All devices of these cells are at
-L = 0.13 um.
+chose the two-inverter scheme.
+
+EBUF_X8 is a double-height three-state driver, Z = A while EN is high. Each
+half is a buffer of its own. A data inverter (A to AB0 or AB1) and an enable
+inverter (EN to ENB0 or ENB1), both N 0.74 um and P 1.12 um, drive four
+tri-state stacks of N 0.74 um and P 1.12 um with the enable devices on the
+rail side. The eight stacks of both halves give each stack device N 5.92 um
+and P 8.96 um, the widths of sg13g2_ebufn_8. Only A, EN and Z cross the
+middle rail. All devices of these cells are at L = 0.13 um.
 
 Layout
 ------
 
 The figures below were printed by
-``$PYTHON_EXE tools/cell_report.py TINV_X1=sg13g2_einvn_2 MUX2_X1=sg13g2_mux2_1 DLAT_C2MOS_X1=sg13g2_dlhq_1 DFF_TGMS_X1=sg13g2_dfrbp_1``
-on the commit that adds DFF_TGMS_X1. The core time is the
+``$PYTHON_EXE tools/cell_report.py TINV_X1=sg13g2_einvn_2 MUX2_X1=sg13g2_mux2_1 DLAT_C2MOS_X1=sg13g2_dlhq_1 DFF_TGMS_X1=sg13g2_dfrbp_1 EBUF_X8=sg13g2_ebufn_8``
+on the commit that adds EBUF_X8. The core time is the
 median of five runs of the core alone (place, route and emit) on one core of
-the development machine. The kit area is the SIZE of the kit cell in the
-kit's LEF.
+the development machine, with other jobs on its other cores. The kit area is
+the SIZE of the kit cell in the kit's LEF.
 
 .. list-table::
    :header-rows: 1
@@ -43,46 +50,55 @@ kit's LEF.
      - MUX2_X1
      - DLAT_C2MOS_X1
      - DFF_TGMS_X1
+     - EBUF_X8
    * - width
      - 7 sites, 3.36 um
      - 14 sites, 6.72 um
      - 15 sites, 7.20 um
      - 27 sites, 12.96 um
+     - 20 sites, 9.60 um
    * - area
      - 12.70 um2
      - 25.40 um2
      - 27.22 um2
      - 48.99 um2
+     - 72.58 um2
    * - kit cell
      - sg13g2_einvn_2
      - sg13g2_mux2_1
      - sg13g2_dlhq_1
      - sg13g2_dfrbp_1
+     - sg13g2_ebufn_8
    * - kit cell area
      - 16.33 um2
      - 18.14 um2
      - 30.84 um2
      - 52.62 um2
+     - 45.36 um2
    * - share of the kit cell's area
      - 78%
      - 140%
      - 88%
      - 93%
+     - 160%
    * - columns with a gate
      - 4
      - 8
      - 9
      - 16
+     - 14
    * - Metal2 wires
      - 0
      - 2
      - 4
      - 6
+     - 13
    * - core layout time
-     - 35.6 ms
-     - 101.8 ms
-     - 665.9 ms
-     - 1484.8 ms
+     - 58.8 ms
+     - 111.9 ms
+     - 702.9 ms
+     - 1617.7 ms
+     - 2305.2 ms
 
 The hand count gives the same width. The enable inverter's gates sit on
 column 1 and the supply contacts on column 2. The N stack's gates sit on
@@ -127,13 +143,31 @@ The kit cell is a drive-2 cell with an active-low enable, and ours is drive 1
 with an active-high enable, so the area share is not a like-for-like
 comparison. A TINV_X2 on the same grid would need two fingers per stack device.
 
+EBUF_X8 is 27.22 um2 (60%) larger than sg13g2_ebufn_8, so it misses the
+goal of that area or less, and ``plan:area:EBUF_X8`` stands in
+``signoff/pending``. Each half needs 20 columns for ten gates. In a
+tri-state stack the N enable gate (EN) and the P enable gate (ENB) of one
+finger fall on the same column of a hand layout, but our placer gives no
+column the gates of two different nets, so every enable pair takes two
+columns. We tried shared columns in a trial build of the core. The cell
+then fits in 17 columns, but the shared gates cannot be reached. A poly
+pad on the pin row (1.53 um to 1.83 um) overlaps the N end cap, which
+reaches 1.62 um, and comes within 0.05 um of the P end cap at 1.88 um,
+where Gat.b asks 0.18 um. The rows beside the rails take no contact,
+because its Metal1 pad would come within M1.e of the rail. The kit cell's
+area would allow 12 columns. Of the 13 Metal2 wires, ten lie within one
+half and three cross the middle rail, one each for A, EN and Z.
+
 Sign-off
 --------
 
 ``signoff run signoff/bosk.toml`` in ``make`` passes drc, abutment, lvs, pex,
-lef, original, logic and rebuilt for all four cells. Its extracted wiring
+lef, original, logic and rebuilt for all five cells. Its extracted wiring
 capacitance is 1.678 fF for TINV_X1, 4.322 fF for MUX2_X1, 5.409 fF for
-DLAT_C2MOS_X1 and 10.041 fF for DFF_TGMS_X1. The race bench gives
+DLAT_C2MOS_X1, 10.041 fF for DFF_TGMS_X1 and 16.997 fF for EBUF_X8. Its
+``abutment`` item for 7.56 um rows lays EBUF_X8 beside itself and beside
+single-height cells stacked two to a row, and finds no violation on 31
+junctions. The race bench gives
 DFF_TGMS_X1 a largest Q excursion of 0.0177% of VDD (at ss) against the
 limit of 10%, with a clock transition of 2.508 ns. Nothing has been
 characterised yet, so there is no delay, power or leakage figure.

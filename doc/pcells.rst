@@ -210,10 +210,17 @@ A template of two rows (``templates/double.json``) gives a double-height
 cell. Each device names its half, 0 for the lower and 1 for the upper. The
 core places each half as it places a single-height cell, pairs the halves'
 placements by width, and lays the upper half as the mirror of the lower one
-about the middle VDD rail, so both VSS rails are outside. The router then
-works on all 19 rows at once, and a net that has terminals in both halves
-crosses the middle rail on Metal2. A small buffer over both halves draws and
-passes the kit's DRC deck. EBUF_X8 does not route yet.
+about the middle VDD rail, so both VSS rails are outside. The router works on
+all 19 rows. A net with terminals in both halves is routed in three parts.
+Its terminals in each half are joined among the other nets of the halves,
+and the join of the two halves, with its pin, comes once every route within
+a half is laid. Routes within a half keep off Metal2 on the two rows on each
+side of the middle rail and on the rail's own row, so that the joins can
+cross there. A failed join raises the cost of the wire nodes of other nets
+only within four rows of the middle rail. A half with a single terminal of
+the net has no route of its own, and the join starts or ends at that
+terminal. The supplies join their halves through the rails. EBUF_X8 and a
+small buffer over both halves draw, and both pass the kit's DRC deck.
 
 Loading in KLayout
 ------------------

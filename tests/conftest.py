@@ -23,6 +23,11 @@ def make_cell(name, devices, pins, tmpl):
     return cell
 
 
+def recipe_template(r):
+    """The template that a recipe names, single-height unless it says otherwise."""
+    return template.load(ROOT / "templates" / f"{getattr(r, 'TEMPLATE', 'single')}.json")
+
+
 def recipe(name):
     import importlib.util
 

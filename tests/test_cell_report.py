@@ -21,6 +21,16 @@ def test_tinv_row_matches_hand_figures():
     assert row[6].strip() == "78%"
 
 
+def test_double_height_row_uses_the_double_template():
+    result = run("EBUF_X8=sg13g2_ebufn_8")
+    assert result.returncode == 0, result.stderr
+    row = result.stdout.splitlines()[2].split("|")
+    # 20 sites of 0.48 um by 7.56 um; the kit cell is 12.0 by 3.78 um
+    assert row[2].strip() == "20"
+    assert row[3].strip() == f"{20 * 0.48 * 7.56:.2f}"
+    assert row[5].strip() == f"{12.0 * 3.78:.2f}"
+
+
 def test_unknown_kit_cell_fails():
     result = run("TINV_X1=nokit_inv_1")
     assert result.returncode != 0

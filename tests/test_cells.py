@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, make_cell, recipe
+from conftest import ROOT, make_cell, recipe, recipe_template
 from bosk import core
 from bosk.params import ParameterError
 
@@ -26,9 +26,9 @@ def against_record(name, columns, metal2_wires):
 
 
 @pytest.mark.parametrize("name", sorted(COUNTS))
-def test_columns_and_metal2_as_recorded(name, tmpl):
+def test_columns_and_metal2_as_recorded(name):
     r = recipe(name)
-    cell = make_cell(r.NAME, r.devices(), r.PINS, tmpl)
+    cell = make_cell(r.NAME, r.devices(), r.PINS, recipe_template(r))
     cell.generate()
     info = cell.info()
     assert against_record(name, info.columns, info.metal2_wires) == []
@@ -76,10 +76,10 @@ def test_draw_driver_fails_without_recipe(tmp_path):
 
 
 @pytest.mark.parametrize("name", sorted(COUNTS))
-def test_signal_pins_land_a_via(name, tmpl):
+def test_signal_pins_land_a_via(name):
     # design review r3: a pin holds a Via1 with its endcap enclosure, and meets M1.d on its own
     r = recipe(name)
-    cell = make_cell(r.NAME, r.devices(), r.PINS, tmpl)
+    cell = make_cell(r.NAME, r.devices(), r.PINS, recipe_template(r))
     cell.generate()
     pins = [s for s in cell.shapes() if s.layer == core.LAYER_METAL1_PIN and s.net.decode() in r.PINS]
     assert sorted(s.net.decode() for s in pins) == sorted(r.PINS)
@@ -97,7 +97,7 @@ def test_mux_transmission_gates_split_their_columns(tmpl):
         assert cell.gate_column(f"{gate}n") != cell.gate_column(f"{gate}p")
 
 
-RECIPES_WITH_OFF_PATH = ["MUX2_X1", "DLAT_C2MOS_X1", "DFF_TGMS_X1"]
+RECIPES_WITH_OFF_PATH = ["MUX2_X1", "DLAT_C2MOS_X1", "DFF_TGMS_X1", "EBUF_X8"]
 
 
 @pytest.mark.parametrize("name", RECIPES_WITH_OFF_PATH)
@@ -110,7 +110,8 @@ def test_recipe_defaults_draw_the_plain_cell(name):
 
 @pytest.mark.parametrize("name, off_path", [("MUX2_X1", {"isn", "isp"}),
                                             ("DLAT_C2MOS_X1", {"ln", "lp", "fnc", "fnd", "fpc", "fpd"}),
-                                            ("DFF_TGMS_X1", {"fmnc", "fmnd", "fmpc", "fmpd", "fsnc", "fsnd", "fspc", "fspd"})])
+                                            ("DFF_TGMS_X1", {"fmnc", "fmnd", "fmpc", "fmpd", "fsnc", "fsnd", "fspc", "fspd"}),
+                                            ("EBUF_X8", {"ie0n", "ie0p", "ie1n", "ie1p"})])
 def test_off_path_parameters_reach_only_the_off_path_devices(name, off_path):
     long = recipe(name).devices(off_path_length="0.5u", off_path_stack="2")
     assert {d[1] for d in long if (d[6], d[8]) == (500, 2)} == off_path

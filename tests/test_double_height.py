@@ -52,9 +52,26 @@ def test_half_outside_the_template_is_refused(double):
         make_cell("TWO", [(NMOS, "n", "Y", "A", "VSS", 740, 130, 1, 1, 2)], ["A", "Y"], double)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss plan:cell:EBUF_X8: the router does not complete the nets that "
-                                       "cross the middle rail of EBUF_X8")
 def test_ebuf_x8_draws(double):
     r = recipe("EBUF_X8")
     cell = make_cell(r.NAME, r.devices(), r.PINS, double)
     cell.generate()
+    assert cell.info().height == 7560
+
+
+def test_only_crossing_nets_take_metal2_beside_the_middle_rail(double):
+    # Routes within a half leave Metal2 within two rows of the middle rail to the nets that join the halves.
+    r = recipe("EBUF_X8")
+    cell = make_cell(r.NAME, r.devices(), r.PINS, double)
+    cell.generate()
+    near = [s for s in cell.shapes() if s.layer == core.LAYER_METAL2 and s.y0 < 3780 + 2 * 420 and s.y1 > 3780 - 2 * 420]
+    assert {s.net.decode() for s in near} == {"A", "EN", "Z"}
+
+
+def test_net_with_one_terminal_in_a_half_is_joined(double):
+    # Y has both drains in the lower half and a single gate in the upper one.
+    devices = [(NMOS, "n0", "Y", "A", "VSS", 740, 130, 1, 1, 0), (PMOS, "p0", "Y", "A", "VDD", 1120, 130, 1, 1, 0),
+               (NMOS, "n1", "Z", "Y", "VSS", 740, 130, 1, 1, 1), (PMOS, "p1", "Z", "B", "VDD", 1120, 130, 1, 1, 1)]
+    cell = make_cell("LONE", devices, ["A", "B", "Z"], double)
+    cell.generate()
+    assert cell.info().metal2_wires >= 1

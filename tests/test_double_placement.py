@@ -16,9 +16,6 @@ import sys
 
 import pytest
 
-# EBUF_X8 does not draw yet, so the built LEF has no double-height cell to place.
-pytestmark = pytest.mark.xfail(strict=True, reason="listed miss plan:cell:EBUF_X8: build/lef/bosk.lef has no EBUF_X8")
-
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "double_placement"
@@ -176,7 +173,8 @@ def test_off_double_row_fails(openroad, lefs, tmp_path, high, category):
 
 
 # Only PlacementAccepted counts as the expected miss, so a setup error still fails.
-@pytest.mark.xfail(strict=True, reason="check_placement does not compare a cell's orientation with its row's, so "
+@pytest.mark.xfail(strict=True, raises=PlacementAccepted,
+                   reason="check_placement does not compare a cell's orientation with its row's, so "
                    "TINV_X1 flipped to VDD at the bottom of an R0 row passes; rails are not judged by this check")
 def test_single_height_cell_flipped_on_its_row_fails(openroad, lefs, tmp_path):
     run = place(openroad, lefs, tmp_path, ("0", "R0"), ("abutted", "7.56", "MX"), tinv_orient="MX")

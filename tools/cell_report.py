@@ -34,8 +34,9 @@ def recipe(name):
     return module
 
 
-def measure(name, tmpl):
+def measure(name):
     r = recipe(name)
+    tmpl = template.load(ROOT / "templates" / f"{getattr(r, 'TEMPLATE', 'single')}.json")
     times = []
     for _ in range(RUNS):
         start = time.perf_counter()
@@ -55,7 +56,6 @@ def main():
     args = parser.parse_args()
     lef_path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_LEF
     lef_text = lef_path.read_text()
-    tmpl = template.load()
     print("| cell | sites | area (um2) | kit cell | kit area (um2) | share | columns with a gate | Metal2 wires | core time (ms) |")
     print("|---|---|---|---|---|---|---|---|---|")
     for pair in args.cells:
@@ -63,7 +63,7 @@ def main():
         if not kit:
             raise SystemExit(f"cell_report: {pair!r} is not NAME=KIT_CELL")
         reference = kit_area(lef_text, kit)
-        info, seconds = measure(name, tmpl)
+        info, seconds = measure(name)
         area = info.width * info.height / 1e6
         print(f"| {name} | {info.columns} | {area:.2f} | {kit} | {reference:.2f} | {100 * area / reference:.0f}% "
               f"| {info.gate_columns} | {info.metal2_wires} | {seconds * 1000:.1f} |")

@@ -20,6 +20,7 @@ using namespace rules;
 
 constexpr int passes = 16;
 constexpr int history_step = 30;
+constexpr int join_reach = 4;
 constexpr long expansion_limit = 200000;
 constexpr int layers = 3;  // poly, Metal1, Metal2
 
@@ -215,6 +216,7 @@ public:
 
     bool move_legal(int a, int b) const {
         State s = state(a), t = state(b);
+        if (keep_middle && t.layer == 2 && std::abs(t.row - (rules::rows - 1)) <= middle_reach) return false;
         if (owned_by_other(node_key(kind(t.layer), t.column, t.row))) return false;
         if (s.layer != t.layer) {
             int via = std::min(s.layer, t.layer) == 0 ? BOSK_NODE_CONT : BOSK_NODE_VIA1;
@@ -288,6 +290,10 @@ public:
         }
         return {};
     }
+
+    // A route within one half of a double-height cell leaves Metal2 beside the middle rail to the nets that cross it
+    static constexpr int middle_reach = 2;
+    bool keep_middle = false;
 
     Cell &cell_;
     int net_;
@@ -379,11 +385,26 @@ static void fill_area(Cell &cell, int net) {
     }
 }
 
-// Route one net; false when a terminal or the pin cannot be reached
-static bool route_net(Cell &cell, int net, std::string &why) {
+// The half of a double-height cell that a terminal lies in, or -1 for a supply terminal reached from both
+static int terminal_half(const Terminal &t) {
+    if (t.what == "rail" || t.access.empty()) return -1;
+    int kind, c, r;
+    node_of(t.access.front().node, kind, c, r);
+    return r < rules::rows - 1 ? 0 : 1;
+}
+
+// Route one net, or one part of a net that crosses the middle rail of a double-height cell: its terminals in one
+// half, or the join of its two halves and its pin. False when a terminal or the pin cannot be reached.
+enum class Part { whole, lower, upper, join };
+
+static bool route_net(Cell &cell, int net, Part part, std::string &why) {
     std::vector<int> terms;
-    for (size_t t = 0; t < cell.terminals.size(); ++t)
-        if (cell.terminals[t].net == net) terms.push_back(static_cast<int>(t));
+    for (size_t t = 0; t < cell.terminals.size(); ++t) {
+        if (cell.terminals[t].net != net) continue;
+        if (part == Part::lower && terminal_half(cell.terminals[t]) != 0) continue;
+        if (part == Part::upper && terminal_half(cell.terminals[t]) != 1) continue;
+        terms.push_back(static_cast<int>(t));
+    }
     bool is_pin = std::find(cell.pins.begin(), cell.pins.end(), net) != cell.pins.end();
     if (terms.empty()) {
         why = "it reaches no device";
@@ -391,6 +412,7 @@ static bool route_net(Cell &cell, int net, std::string &why) {
     }
 
     Search search(cell, net);
+    search.keep_middle = cell.halves == 2 && part != Part::join;
     std::set<int> tree;
     std::vector<bool> joined(terms.size(), false);
     joined[0] = true;
@@ -431,7 +453,7 @@ static bool route_net(Cell &cell, int net, std::string &why) {
         return sources;
     };
 
-    for (size_t done = 1; done < terms.size(); ++done) {
+    for (size_t done = 1; done < terms.size() && part != Part::join; ++done) {
         std::map<int, int> sources = sources_from(true);
         std::map<int, std::pair<int, int>> targets;
         for (size_t k = 0; k < terms.size(); ++k) {
@@ -484,6 +506,66 @@ static bool route_net(Cell &cell, int net, std::string &why) {
         lay_access(cell.terminals[terms[k]].access[a]);
         joined[k] = true;
     }
+    if (part == Part::join) {
+        // from the lower half's route to the upper half's
+        std::map<int, int> ends[2];
+        for (auto &[key, owner] : cell.owner) {
+            int kind, c, r;
+            node_of(key, kind, c, r);
+            if (owner != net || (kind != BOSK_NODE_POLY && kind != BOSK_NODE_METAL1 && kind != BOSK_NODE_METAL2)) continue;
+            int i = search.index(Search::layer_index(kind), c, r);
+            tree.insert(i);
+            ends[r < rules::rows - 1 ? 0 : 1][i] = -1;
+        }
+        // a half with a lone terminal has no route of its own, so its access nodes are the ends there
+        int count[2] = {0, 0};
+        for (int t : terms)
+            if (terminal_half(cell.terminals[t]) >= 0) ++count[terminal_half(cell.terminals[t])];
+        for (size_t k = 0; k < terms.size(); ++k) {
+            int half = terminal_half(cell.terminals[terms[k]]);
+            if (half < 0 || count[half] != 1) continue;
+            auto &acc = cell.terminals[terms[k]].access;
+            for (size_t a = 0; a < acc.size(); ++a) {
+                int kind, c, r;
+                node_of(acc[a].node, kind, c, r);
+                int i = search.index(Search::layer_index(kind), c, r);
+                if (!ends[half].count(i) && access_ok(acc[a])) ends[half][i] = static_cast<int>(k * 1000 + a);
+            }
+        }
+        if (ends[0].empty() || ends[1].empty()) {
+            why = "a half has no route or free access node";
+            return false;
+        }
+        auto h = [&](int i) {
+            State s = search.state(i);
+            long best = LONG_MAX;
+            for (auto &[t, code] : ends[1]) {
+                (void)code;
+                State u = search.state(t);
+                best = std::min(best, std::abs(s.column - u.column) * 2L + std::abs(s.row - u.row) * 2L);
+            }
+            return best;
+        };
+        auto result = search.run(ends[0], [&](int i) { return ends[1].count(i) > 0; }, h);
+        if (result.exhausted) {
+            why = "the path across the middle rail ran out of its " + std::to_string(expansion_limit) + " expansions";
+            return false;
+        }
+        if (!result.found) {
+            why = "no legal path joins its two halves";
+            return false;
+        }
+        for (int end : {result.path.front(), result.path.back()}) {
+            int code = ends[end == result.path.front() ? 0 : 1][end];
+            if (code >= 0) lay_access(cell.terminals[terms[code / 1000]].access[code % 1000]);
+        }
+        for (size_t p = 1; p < result.path.size(); ++p) {
+            commit(cell, search.move_shapes(result.path[p - 1], result.path[p]), net);
+            tree.insert(result.path[p]);
+        }
+    }
+    // the fills wait for the join, so that they are made once over the whole net
+    if (part == Part::lower || part == Part::upper) return true;
     if (!is_pin) {
         fill_notches(cell, net);
         fill_area(cell, net);
@@ -538,32 +620,63 @@ void Cell::route() {
     if (!placed) throw Error(BOSK_ERR_STATE, "cell " + name + " is not placed");
     if (routed_ok) throw Error(BOSK_ERR_STATE, "cell " + name + " is already routed");
 
-    // nets with two terminals or a pin, largest terminal box first
+    // nets with two terminals or a pin, largest terminal box first. A net of a double-height cell with terminals
+    // in both halves is routed in three parts: each half among the nets of the halves, then the join of the two
+    // with its pin once every half is routed.
     struct Order {
         int net;
+        Part part;
         long area;
         int c0, c1, r0, r1;
     };
     std::vector<Order> order;
     for (int n = 0; n < static_cast<int>(net_names.size()); ++n) {
         int count = 0;
-        int c0 = INT_MAX, c1 = INT_MIN, r0 = INT_MAX, r1 = INT_MIN;
-        for (auto &t : terminals) {
-            if (t.net != n) continue;
-            ++count;
+        bool in_half[2] = {false, false}, supply = false;
+        Order whole{n, Part::whole, 0, INT_MAX, INT_MIN, INT_MAX, INT_MIN}, parts[2] = {whole, whole};
+        auto grow = [](Order &o, const Terminal &t) {
             for (auto &a : t.access) {
                 int kind, c, r;
                 node_of(a.node, kind, c, r);
-                c0 = std::min(c0, c);
-                c1 = std::max(c1, c);
-                r0 = std::min(r0, r);
-                r1 = std::max(r1, r);
+                o.c0 = std::min(o.c0, c);
+                o.c1 = std::max(o.c1, c);
+                o.r0 = std::min(o.r0, r);
+                o.r1 = std::max(o.r1, r);
             }
+        };
+        for (auto &t : terminals) {
+            if (t.net != n) continue;
+            ++count;
+            grow(whole, t);
+            int half = halves == 2 ? terminal_half(t) : -1;
+            if (half >= 0) {
+                in_half[half] = true;
+                grow(parts[half], t);
+            }
+            supply = supply || (halves == 2 && half < 0);
         }
+        auto area = [](const Order &o) { return static_cast<long>(o.c1 - o.c0 + 1) * (o.r1 - o.r0 + 1); };
         bool is_pin = std::find(pins.begin(), pins.end(), n) != pins.end();
-        if (count >= 2 || is_pin) order.push_back({n, count ? static_cast<long>(c1 - c0 + 1) * (r1 - r0 + 1) : 0, c0, c1, r0, r1});
+        if (count < 2 && !is_pin) continue;
+        whole.area = count ? area(whole) : 0;
+        // a supply joins its halves through the rails
+        if (in_half[0] && in_half[1] && !supply) {
+            for (int half = 0; half < 2; ++half) {
+                parts[half].part = half ? Part::upper : Part::lower;
+                parts[half].area = area(parts[half]);
+                order.push_back(parts[half]);
+            }
+            // a join is blocked near the middle rail, so a failed one raises the cost of that band only
+            whole.part = Part::join;
+            whole.r0 = std::max(whole.r0, rules::rows - 1 - join_reach);
+            whole.r1 = std::min(whole.r1, rules::rows - 1 + join_reach);
+        }
+        order.push_back(whole);
     }
+    // joins come after every route within a half, in every pass
+    auto by_stage = [](const Order &a, const Order &b) { return (a.part == Part::join) < (b.part == Part::join); };
     std::stable_sort(order.begin(), order.end(), [](const Order &a, const Order &b) { return a.area > b.area; });
+    std::stable_sort(order.begin(), order.end(), by_stage);
 
     claimed = owner;
     std::string failure;
@@ -574,7 +687,7 @@ void Cell::route() {
         std::vector<Order> failed, passed;
         for (auto &o : order) {
             std::string why;
-            if (route_net(*this, o.net, why)) {
+            if (route_net(*this, o.net, o.part, why)) {
                 passed.push_back(o);
             } else {
                 if (failed.empty()) failure = "net " + net_names[o.net] + " of cell " + name + " cannot be routed: " + why;
@@ -599,6 +712,7 @@ void Cell::route() {
                 }
         order = failed;
         order.insert(order.end(), passed.begin(), passed.end());
+        std::stable_sort(order.begin(), order.end(), by_stage);
     }
     if (!routed_ok) {
         drop_route();

@@ -57,6 +57,7 @@ ranges and what a refused variant holds are given in the document "PCell library
 | MUX2_X1 | X = S ? A1 : A0 | 14 | 25.40 | sg13g2_mux2_1 | 18.14 |
 | DLAT_C2MOS_X1 | Q follows D while GATE is high, holds while it is low | 15 | 27.22 | sg13g2_dlhq_1 | 30.84 |
 | DFF_TGMS_X1 | Q takes D on the rising edge of CLK | 27 | 48.99 | sg13g2_dfrbp_1 | 52.62 |
+| EBUF_X8 | Z = A while EN is high, else high impedance (double height) | 20 | 72.58 | sg13g2_ebufn_8 | 45.36 |
 
 The figures were printed by `tools/cell_report.py` and are reported in `doc/first_figures.rst` with that run.
 
@@ -66,7 +67,7 @@ The figures were printed by `tools/cell_report.py` and are reported in `doc/firs
 |---|---|
 | `core/` | C++ core (CMake), C API in `core/include/bosk/bosk.h`, generated rule table |
 | `pcells/` | KLayout package: the PCell library and ctypes binding in `python/bosk/`, the autorun macro in `pymacros/` |
-| `templates/` | single-height template measured from the kit |
+| `templates/` | single- and double-height templates measured from the kit |
 | `cells/NAME/` | recipe, CDL written by hand, Verilog model, pin directions |
 | `lef/` | committed LEF, equal to the one `make` builds |
 | `signoff/` | sign-off configuration, locked specification, open items |
