@@ -60,8 +60,8 @@ Severity is as the review gave it.
        mirrored DoubleSite row at 7.56 um, so that case is routed on every
        run.
      - The ``routed`` check, which runs DRC and LVS on the routed GDS.
-       Pending as ``bosk:routed``, ``plan:block:pdn`` and
-       ``plan:cell:EBUF_X8`` (the first double-height cell).
+       Pending as ``bosk:routed`` and ``plan:block:pdn``. EBUF_X8, the
+       first double-height cell, is built.
    * - R4
      - A grid node owned by one net can still break a spacing rule. A
        strip-end contact sits 0.255 um from its gate, off the 0.48 um
@@ -117,14 +117,14 @@ Severity is as the review gave it.
      - Generators write into ``build/``, sign-off reads the built copies,
        and ``[[rebuilt]]`` pairs each committed view with its built copy.
        Each fault's build remakes what its patch touches.
-     - The ``rebuilt`` check, which has one entry now, for LEF
-       (``lef/bosk.lef`` against ``build/lef/bosk.lef``). The ``faults``
-       check with the router fault entry ``router_shared_node``, which must
-       fail ``lvs``. The entries for Liberty and Verilog and the other
-       faults are pending as ``bosk:liberty``,
-       ``plan:fault:ebuf_enable_sense``, ``plan:fault:liberty_three_state``,
-       ``plan:fault:mux2_swapped_inputs`` and
-       ``plan:fault:tgms_clock_bar_shrunk``.
+     - The ``rebuilt`` check, with entries for the cell LEF and the sites
+       LEF, each against its copy in ``build/lef/``. The ``faults`` check
+       with ``router_shared_node``, which must fail ``lvs`` and stands as a
+       listed miss, and ``ebuf_enable_sense``, whose patch to the
+       hand-written model of EBUF_X8 reaches the ``logic`` check. The
+       entries for Liberty and the generated Verilog are pending as
+       ``bosk:liberty``, ``plan:view:verilog`` and
+       ``plan:fault:liberty_three_state``.
    * - R8
      - A0 and A1 of a transmission-gate mux and D of a transmission-gate
        flip-flop sat on transmission-gate diffusion. A0's capacitance

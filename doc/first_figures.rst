@@ -170,4 +170,91 @@ single-height cells stacked two to a row, and finds no violation on 31
 junctions. The race bench gives
 DFF_TGMS_X1 a largest Q excursion of 0.0177% of VDD (at ss) against the
 limit of 10%, with a clock transition of 2.508 ns. Nothing has been
-characterised yet, so there is no delay, power or leakage figure.
+characterised yet, so there is no Liberty delay, power or leakage figure.
+
+Enable and data paths of EBUF_X8
+--------------------------------
+
+The enable inverters of EBUF_X8 have the size of its data inverters, and each
+drives only the P enable devices of its half. The bench in
+``benches/ebuf_enable/`` checks that EN to Z is no slower than A to Z at the
+same load. It drives A and EN from ideal sources with the same 96.6 ps 20% to
+80% transition, the second input transition of the sg13g2_ebufn_8 tables in
+the kit's typical Liberty, and loads Z with 1 fF or 200 fF. The kit cell runs
+beside ours, with its active-low TE_B. The figures below are delays at half of
+VDD in ps on the extracted netlists, printed by
+``signoff sim signoff/bosk.toml ebuf_enable --corner tt`` and ``--corner ss``
+on the commit that adds the bench. The post script fails the run where EN to
+Z is slower, and ``tests/test_ebuf_enable.py`` runs it at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Z edge, load
+     - A to Z
+     - EN to Z
+     - kit A to Z
+     - kit TE_B to Z
+   * - tt
+     - rise, 1 fF
+     - 107.94
+     - 100.82
+     - 99.67
+     - 46.82
+   * - tt
+     - fall, 1 fF
+     - 114.67
+     - 46.58
+     - 105.71
+     - 112.53
+   * - tt
+     - rise, 200 fF
+     - 257.69
+     - 247.26
+     - 250.23
+     - 199.51
+   * - tt
+     - fall, 200 fF
+     - 228.38
+     - 160.83
+     - 219.25
+     - 228.84
+   * - ss
+     - rise, 1 fF
+     - 150.69
+     - 140.76
+     - 136.37
+     - 66.94
+   * - ss
+     - fall, 1 fF
+     - 159.63
+     - 66.58
+     - 144.39
+     - 157.16
+   * - ss
+     - rise, 200 fF
+     - 385.92
+     - 370.75
+     - 373.14
+     - 299.78
+   * - ss
+     - fall, 200 fF
+     - 344.96
+     - 246.80
+     - 329.79
+     - 346.27
+
+The requirement holds everywhere. The closest case is Z rising at 1 fF, where
+EN to Z is 7.11 ps faster at tt and 9.92 ps faster at ss. Our A to Z is 3 to
+11% slower than the kit cell's. Our slow enable edge is Z rising, through the
+enable inverter, where the kit cell's is Z falling.
+
+The ideal sources hide the load of the EN pin, which drives 9.64 um of gate
+width against 3.72 um on A. In a trial run outside the bench, with each pin
+driven through its own sg13g2_buf_2 and the delay taken from the buffer's
+input, EN to Z with Z rising was 21 to 39 ps slower than A to Z at both
+corners and loads, while Z falling still held. The kit cell's TE_B to Z was
+also slower than its A to Z in that setup (195.11 ps against 172.26 ps at tt
+and 1 fF). The disable edges, from a driven Z to high impedance, are not
+measured.

@@ -13,7 +13,7 @@ PAIRS_PER_HALF = 4
 def devices(off_path_length="0.13u", off_path_stack="1"):
     """Each half is a buffer of its own with its own data and enable inverters, so that only A, EN and Z cross the
     middle rail. The enable inverters are the off-path stages. Each drives only the P enable devices of its half,
-    where the data inverter drives both data devices; the delays have not been simulated yet."""
+    where the data inverter drives both data devices, so EN to Z is no slower than A to Z (benches/ebuf_enable)."""
     stack = primitives.Sizes(wn="0.74u", wp="1.12u")
     data = primitives.Sizes(wn="0.74u", wp="1.12u")
     enable = primitives.off_path(NAME, "0.74u", "1.12u", off_path_length, off_path_stack)

@@ -73,6 +73,7 @@ The figures were printed by `tools/cell_report.py` and are reported in `doc/firs
 | `signoff/` | sign-off configuration, locked specification, open items |
 | `tests/` | pytest suite; `cases/` our inputs, `faults/` planted test bugs |
 | `tools/` | generators |
+| `benches/race/`, `benches/ebuf_enable/` | signoff benches: the race of two flip-flops, and EN against A of EBUF_X8 |
 | `benches/study/` | short ngspice studies behind the design review |
 | `doc/` | design review, stick diagram, budgets, reports |
 
