@@ -50,7 +50,8 @@ $(PY):
 
 venv: $(PY)
 
-test: $(CORE) $(PY)
+# The enable bench's tests simulate the drawn EBUF_X8, so the layouts come first
+test: $(CORE) $(PY) $(GDS)
 	$(PY) -m pytest -q tests
 
 # The router's legality tests alone, for the shared-node fault

@@ -12,7 +12,7 @@ PCell library named `BOSK` drives the core through its C API and writes the GDS.
 | command | what it does |
 |---|---|
 | `make` | builds the core, draws every cell, writes the LEF and runs `signoff run signoff/bosk.toml` |
-| `make test` | builds the core and runs the pytest suite |
+| `make test` | builds the core, draws the cells and runs the pytest suite |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the open-items list `signoff/pending`, which also holds every cell, bench and fault of the plan that is not
