@@ -33,11 +33,12 @@ Measured
 
 These are the stage times that ``.ci/run`` printed under
 ``taskset -c 0,1 bash .ci/run`` with an empty HOME, for a clean clone of the
-commit "Clock study fixtures as .out files, since .gitignore hides .log",
-with TINV_X1, MUX2_X1, DLAT_C2MOS_X1 and DFF_TGMS_X1 in the library and the
-race bench at tt and ss. Only the stages built so far
-are timed, and the open stages stand in ``signoff/pending`` as
-``plan:budget:ci_two_cores``.
+commit "make test draws the cells first, since the enable bench's tests
+simulate the drawn EBUF_X8", with TINV_X1, MUX2_X1, DLAT_C2MOS_X1,
+DFF_TGMS_X1 and EBUF_X8 in the library, the race bench at tt and ss in
+``signoff run``, and the enable bench of EBUF_X8 at tt and ss in the tests.
+Only the stages built so far are timed, and the open stages stand in
+``signoff/pending`` as ``plan:budget:ci_two_cores``.
 
 .. list-table::
    :header-rows: 1
@@ -45,10 +46,10 @@ are timed, and the open stages stand in ``signoff/pending`` as
    * - stage
      - time
    * - install
-     - 14 s
-   * - ``make test`` (core build and pytest)
-     - 118 s
-   * - ``make`` (layouts, LEF and ``signoff run`` with its faults)
-     - 145 s
+     - 15 s
+   * - ``make test`` (core build, layouts and pytest)
+     - 276 s
+   * - ``make`` (LEF and ``signoff run`` with its faults)
+     - 239 s
    * - whole run
-     - 277 s
+     - 530 s
