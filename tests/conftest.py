@@ -28,11 +28,15 @@ def recipe_template(r):
     return template.load(ROOT / "templates" / f"{getattr(r, 'TEMPLATE', 'single')}.json")
 
 
-def recipe(name):
+def load_module(name, path):
+    """A script of the project loaded as a module, for tests of its functions."""
     import importlib.util
 
-    path = ROOT / "cells" / name / f"{name}.py"
     spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def recipe(name):
+    return load_module(name, ROOT / "cells" / name / f"{name}.py")

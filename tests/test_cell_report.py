@@ -1,6 +1,8 @@
 import subprocess
 import sys
 
+import pytest
+
 from conftest import ROOT
 
 TOOL = [sys.executable, str(ROOT / "tools" / "cell_report.py")]
@@ -10,25 +12,18 @@ def run(*args):
     return subprocess.run(TOOL + list(args), capture_output=True, text=True, timeout=60)
 
 
-def test_tinv_row_matches_hand_figures():
-    result = run("TINV_X1=sg13g2_einvn_2")
+# TINV_X1 is 7 sites of 0.48 um by 3.78 um against the kit cell's 4.32 by 3.78 um; EBUF_X8 is 20 sites by 7.56 um,
+# on the double template, against 12.0 by 3.78 um
+@pytest.mark.parametrize("pair, sites, height, kit_width, share", [("TINV_X1=sg13g2_einvn_2", 7, 3.78, 4.32, "78%"),
+                                                                  ("EBUF_X8=sg13g2_ebufn_8", 20, 7.56, 12.0, "160%")])
+def test_row_matches_hand_figures(pair, sites, height, kit_width, share):
+    result = run(pair)
     assert result.returncode == 0, result.stderr
     row = result.stdout.splitlines()[2].split("|")
-    # 7 sites of 0.48 um by 3.78 um; the kit cell is 4.32 by 3.78 um
-    assert row[2].strip() == "7"
-    assert row[3].strip() == f"{7 * 0.48 * 3.78:.2f}"
-    assert row[5].strip() == f"{4.32 * 3.78:.2f}"
-    assert row[6].strip() == "78%"
-
-
-def test_double_height_row_uses_the_double_template():
-    result = run("EBUF_X8=sg13g2_ebufn_8")
-    assert result.returncode == 0, result.stderr
-    row = result.stdout.splitlines()[2].split("|")
-    # 20 sites of 0.48 um by 7.56 um; the kit cell is 12.0 by 3.78 um
-    assert row[2].strip() == "20"
-    assert row[3].strip() == f"{20 * 0.48 * 7.56:.2f}"
-    assert row[5].strip() == f"{12.0 * 3.78:.2f}"
+    assert row[2].strip() == str(sites)
+    assert row[3].strip() == f"{sites * 0.48 * height:.2f}"
+    assert row[5].strip() == f"{kit_width * 3.78:.2f}"
+    assert row[6].strip() == share
 
 
 def test_unknown_kit_cell_fails():

@@ -1,6 +1,5 @@
 """The EBUF_X8 enable bench: its post script on small value files, and the bench itself through signoff."""
 
-import importlib.util
 import os
 import re
 import shutil
@@ -9,20 +8,13 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_module
 
 CASES = ROOT / "tests" / "cases" / "ebuf_enable"
 SCRIPT = ROOT / "benches" / "ebuf_enable" / "ebuf_enable.py"
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load("ebuf_enable_bench", SCRIPT)
+bench = load_module("ebuf_enable_bench", SCRIPT)
 
 LOADS = bench.LOADS
 EDGES = bench.EDGES

@@ -1,26 +1,18 @@
 """The race bench's post script on synthetic waveforms, without ngspice."""
 
-import importlib.util
 import re
 import shutil
 import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_module
 
 CASES = ROOT / "tests" / "cases" / "race"
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-race = load("race_bench", ROOT / "benches" / "race" / "race.py")
-synthetic = load("race_waves", CASES / "waves.py")
+race = load_module("race_bench", ROOT / "benches" / "race" / "race.py")
+synthetic = load_module("race_waves", CASES / "waves.py")
 
 RaceError = race.RaceError
 VDD = synthetic.VDD

@@ -647,16 +647,6 @@ void Cell::lay_fixed() {
     }
     terminals.erase(std::remove_if(terminals.begin(), terminals.end(), [](const Terminal &t) { return t.what == "rail" && t.access.empty(); }),
                     terminals.end());
-    // the middle rail, its tie and its contacts are laid by both halves; keep one of each
-    std::vector<Shape> kept;
-    for (auto &shape : fixed) {
-        bool repeat = std::any_of(kept.begin(), kept.end(), [&](const Shape &k) {
-            return k.layer == shape.layer && k.net == shape.net && k.tag == shape.tag && k.rect.x0 == shape.rect.x0 &&
-                   k.rect.y0 == shape.rect.y0 && k.rect.x1 == shape.rect.x1 && k.rect.y1 == shape.rect.y1;
-        });
-        if (!repeat || (shape.tag != Tag::rail && shape.tag != Tag::tie)) kept.push_back(shape);
-    }
-    fixed = std::move(kept);
     fixed.push_back({BOSK_LAYER_BOUNDARY, {0, 0, width, half_height * halves}, -1, Tag::none});
 }
 
@@ -669,15 +659,16 @@ void Cell::lay_half(int half) {
     n_top = nmos_top(tmpl);
     p_bottom = pmos_bottom(tmpl);
 
-    // rails, ties and implants
+    // rails, ties and implants; the upper half shares the lower one's VDD rail, tie and tie contacts
+    const bool own_vdd = half == 0;
     int64_t half_rail = tmpl.rail_width / 2, half_tie = tmpl.tie_width / 2;
     fixed.push_back({BOSK_LAYER_METAL1, {0, -half_rail, width, half_rail}, 0, Tag::rail});
-    fixed.push_back({BOSK_LAYER_METAL1, {0, top - half_rail, width, top + half_rail}, 1, Tag::rail});
+    if (own_vdd) fixed.push_back({BOSK_LAYER_METAL1, {0, top - half_rail, width, top + half_rail}, 1, Tag::rail});
     fixed.push_back({BOSK_LAYER_ACTIV, {0, -half_tie, width, half_tie}, 0, Tag::tie});
-    fixed.push_back({BOSK_LAYER_ACTIV, {0, top - half_tie, width, top + half_tie}, 1, Tag::tie});
+    if (own_vdd) fixed.push_back({BOSK_LAYER_ACTIV, {0, top - half_tie, width, top + half_tie}, 1, Tag::tie});
     for (int64_t x = tmpl.tie_contact_offset; x + tmpl.tie_contact_size / 2 <= width; x += tmpl.tie_contact_pitch) {
         fixed.push_back({BOSK_LAYER_CONT, Rect::centred(x, 0, tmpl.tie_contact_size, tmpl.tie_contact_size), 0, Tag::tie});
-        fixed.push_back({BOSK_LAYER_CONT, Rect::centred(x, top, tmpl.tie_contact_size, tmpl.tie_contact_size), 1, Tag::tie});
+        if (own_vdd) fixed.push_back({BOSK_LAYER_CONT, Rect::centred(x, top, tmpl.tie_contact_size, tmpl.tie_contact_size), 1, Tag::tie});
     }
     fixed.push_back({BOSK_LAYER_NWELL, {-tmpl.nwell_overhang, tmpl.nwell_bottom, width + tmpl.nwell_overhang, tmpl.nwell_top}, -1, Tag::none});
     fixed.push_back({BOSK_LAYER_PSD, {-tmpl.psd_overhang, tmpl.psd_pmos_bottom, width + tmpl.psd_overhang, tmpl.psd_pmos_top}, -1, Tag::none});

@@ -301,6 +301,18 @@ public:
     int size_;
 };
 
+// A* estimate from a node to the nearest of the targets, whose keys are search indices
+template <class Targets>
+long distance_to(const Search &search, const Targets &targets, int i) {
+    State s = search.state(i);
+    long best = LONG_MAX;
+    for (auto &target : targets) {
+        State u = search.state(target.first);
+        best = std::min(best, std::abs(s.column - u.column) * 2L + std::abs(s.row - u.row) * 2L);
+    }
+    return best;
+}
+
 void commit(Cell &cell, const std::vector<Shape> &shapes, int net) {
     for (const Shape &s : shapes) {
         cell.routed.push_back(s);
@@ -470,18 +482,7 @@ static bool route_net(Cell &cell, int net, Part part, std::string &why) {
             why = "a terminal has no free access node";
             return false;
         }
-        auto h = [&](int i) {
-            State s = search.state(i);
-            long best = LONG_MAX;
-            for (auto &[t, ka] : targets) {
-                (void)ka;
-                State u = search.state(t);
-                long d = std::abs(s.column - u.column) * 2L + std::abs(s.row - u.row) * 2L;
-                best = std::min(best, d);
-            }
-            return best;
-        };
-        auto result = search.run(sources, [&](int i) { return targets.count(i) > 0; }, h);
+        auto result = search.run(sources, [&](int i) { return targets.count(i) > 0; }, [&](int i) { return distance_to(search, targets, i); });
         if (result.exhausted) {
             why = "the path search ran out of its " + std::to_string(expansion_limit) + " expansions";
             return false;
@@ -536,17 +537,7 @@ static bool route_net(Cell &cell, int net, Part part, std::string &why) {
             why = "a half has no route or free access node";
             return false;
         }
-        auto h = [&](int i) {
-            State s = search.state(i);
-            long best = LONG_MAX;
-            for (auto &[t, code] : ends[1]) {
-                (void)code;
-                State u = search.state(t);
-                best = std::min(best, std::abs(s.column - u.column) * 2L + std::abs(s.row - u.row) * 2L);
-            }
-            return best;
-        };
-        auto result = search.run(ends[0], [&](int i) { return ends[1].count(i) > 0; }, h);
+        auto result = search.run(ends[0], [&](int i) { return ends[1].count(i) > 0; }, [&](int i) { return distance_to(search, ends[1], i); });
         if (result.exhausted) {
             why = "the path across the middle rail ran out of its " + std::to_string(expansion_limit) + " expansions";
             return false;
