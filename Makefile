@@ -6,10 +6,18 @@ VENV := .venv
 PY := $(VENV)/bin/python
 KLAYOUT ?= klayout
 JOBS ?= $(shell nproc)
+# A drawing that runs this long is taken as a hang. The slowest cell draws in seconds, so this is a guard and no
+# measurement. KLayout ignores SIGTERM while the core runs, so the guard sends SIGKILL a little later.
+DRAW_GUARD_SECONDS ?= 300
+DRAW_GUARD_KILL_SECONDS ?= 10
 
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS_DIR ?= build/gds
+GDS := $(CELLS:%=$(GDS_DIR)/%.gds)
 CORE := build/core/libbosk.so
 CORE_SOURCES := $(wildcard core/src/*.cpp core/src/*.hpp core/src/*.inc core/include/bosk/*.h) core/CMakeLists.txt
+
+# a drawing cut off by the guard leaves no GDS behind
+.DELETE_ON_ERROR:
 
 .PHONY: all core cells lef views signoff test test-router test-grid-full venv clean
 
@@ -25,15 +33,16 @@ cells: $(GDS)
 
 # the recipe path repeats the stem, which a plain pattern rule substitutes only once
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.py $(CORE) $(wildcard pcells/python/bosk/*.py) templates/single.json templates/double.json tools/draw_cell.py
-	@mkdir -p build/gds
-	$(KLAYOUT) -zz -rd cell=$* -rd out=$@ -r tools/draw_cell.py
+$(GDS_DIR)/%.gds: cells/$$*/$$*.py $(CORE) $(wildcard pcells/python/bosk/*.py) templates/single.json templates/double.json tools/draw_cell.py
+	@mkdir -p $(GDS_DIR)
+	timeout --kill-after=$(DRAW_GUARD_KILL_SECONDS) $(DRAW_GUARD_SECONDS) $(KLAYOUT) -zz -rd cell=$* -rd out=$@ -r tools/draw_cell.py || \
+		{ status=$$?; [ $$status -ne 124 ] && [ $$status -ne 137 ] || echo "drawing $* did not end within $(DRAW_GUARD_SECONDS) s"; exit $$status; }
 
 lef: build/lef/bosk.lef build/lef/bosk_sites.lef
 
 build/lef/bosk.lef build/lef/bosk_sites.lef &: $(GDS) $(CELLS:%=cells/%/pins.json) tools/write_lef.py
 	@mkdir -p build/lef
-	$(PYTHON_EXE) tools/write_lef.py $(CELLS:%=--gds build/gds/%.gds) $(CELLS:%=--pins cells/%/pins.json) --out build/lef/bosk.lef --sites-out build/lef/bosk_sites.lef
+	$(PYTHON_EXE) tools/write_lef.py $(GDS:%=--gds %) $(CELLS:%=--pins cells/%/pins.json) --out build/lef/bosk.lef --sites-out build/lef/bosk_sites.lef
 
 # Copy the built views over the committed ones after a change that moves them
 views: lef

@@ -171,6 +171,8 @@ every library cell.
      - Act.b, Gat.b, Gat.d, Cnt.b, M1.b, M1.e, M2.b, V1.b
    * - Activ past a gate
      - Act.c
+   * - poly contacts
+     - a GatPoly pad off Activ under Metal1 of its own net holds its Cont
    * - room at the cell's left and right edges
      - half of Act.b, Gat.b, Cnt.b, M1.b, V1.b and M2.b, so that any two
        abutted cells keep the full spacing
@@ -188,6 +190,11 @@ router keeps the same room, so it never lays a Via1 pad on the first or the
 last column. The rail via band and the pin access check take the reach of
 the rail via stack and the Metal2 track pitch from the template that the
 shapes are checked for (section "Pins and Metal2").
+
+A poly contact pad is told from other GatPoly by its size, at least the
+0.30 um square that encloses a cut by Cnt.d, and by the Metal1 of its net
+over the place of the cut. GatPoly that no contact joins to its net is left
+to the LVS of ``signoff run``, because the check does not trace connections.
 
 M1.e is applied beside the supply rails only, as the router applies it,
 because the rule table holds no parallel-run length. Necks and notches are
@@ -410,3 +417,60 @@ draw and 59 s of DRC on two cores. The same run with the core of the previous
 commit found 1380 Act.c markers on 474 of the 721 points and no other rule,
 and it left the inverter clean at 0.5, 0.585 and 1.545 um, as the kit's DRC
 had before the fix.
+
+Bounds and guards
+-----------------
+
+The core's open-ended loops stop by count. The router's path search stops
+after a fixed number of expansions, and its search among pin orders after a
+fixed number of orders. The placer's gate anchor walk and gate column assignment
+take one slot or more a step, so each stops with an internal error naming the
+cell after as many steps as the cell has slots. The count of Metal2 pieces
+visits each node once.
+
+A loop that never ends would still hang the build, so the drawing of each
+cell in the Makefile runs under ``timeout`` with ``DRAW_GUARD_SECONDS``. A
+drawing past that limit fails ``make`` and ``make test`` with the line
+"drawing CELL did not end within N s". KLayout ignores SIGTERM while the core
+runs, so ``timeout`` sends SIGKILL ``DRAW_GUARD_KILL_SECONDS`` later. The
+tests that draw cells through ``tools/draw_cell.py`` take the same limit from
+the Makefile and fail with the cell and its parameters named. The limit is a
+guard against a hang, far above the few seconds that the slowest cell takes,
+and no figure is taken from it.
+
+``tests/test_drawing.py`` draws every recipe at the ends of its parameters'
+ranges through ``tools/draw_cell.py``: the four corners of the off-path length
+(0.13 and 2.0 um) and stack (1 and 4), and one and two local clock inverters
+of DFF_TGMS_X1. All of them draw.
+
+Core mutants
+------------
+
+``tests/faults/core`` holds single-line mutants of the core that a run of the
+suite once let through. ``tests/test_core_mutants.py`` applies each one to a
+copy of ``core/``, builds it and runs the tests that guard against it with
+``BOSK_LIB`` set to the copy, which must fail. A patch that no longer applies
+exactly fails as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mutant
+     - effect
+     - guarding test
+   * - ``finger_split_wider``
+     - an uneven finger split draws one finger more 5 nm wider
+     - the drawn gate widths of 875 nm in two fingers and 1000 nm in three
+       sum to the width
+   * - ``width_off_grid``
+     - the C API draws 302 and 742 nm rounded down
+     - both widths are refused with the width named
+   * - ``first_error_lost``
+     - a cell that no placement routes loses its route error
+     - the error of such a cell names the net and the reason
+   * - ``anchor_walk_stuck``
+     - the gate anchor walk stops taking slots
+     - TINV_X1 draws through ``tools/draw_cell.py``
+   * - ``poly_contact_cutless``
+     - every poly contact is drawn without its cut
+     - the guarantee refuses each poly contact of TINV_X1 without its cut

@@ -1,3 +1,4 @@
+import json
 import re
 import subprocess
 import sys
@@ -44,15 +45,34 @@ def recipe(name):
     return load_module(name, ROOT / "cells" / name / f"{name}.py")
 
 
+def draw_guard_seconds():
+    """The Makefile's guard against a drawing that never ends, read from the Makefile so that it is set once."""
+    found = re.search(r"^DRAW_GUARD_SECONDS \?= (\d+)$", (ROOT / "Makefile").read_text(), re.M)
+    assert found, "the Makefile sets no DRAW_GUARD_SECONDS"
+    return int(found.group(1))
+
+
+def draw_cell(cell, target, parameters=None):
+    """One cell drawn by tools/draw_cell.py as the Makefile draws it, with recipe parameters other than the defaults.
+    A drawing that passes the Makefile's guard fails the test with the cell named."""
+    command = ["klayout", "-zz", "-rd", f"cell={cell}", "-rd", f"out={target}"]
+    if parameters:
+        command += ["-rd", f"parameters={json.dumps(parameters)}"]
+    command += ["-r", str(ROOT / "tools" / "draw_cell.py")]
+    seconds = draw_guard_seconds()
+    try:
+        return subprocess.run(command, capture_output=True, text=True, timeout=seconds)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"drawing {cell} {json.dumps(parameters or {})} did not end within {seconds} s")
+
+
 def draw_views(folder, cells):
     """The cells' GDS, and bosk_sites.lef and bosk.lef, written into folder with the tools and arguments of the
     Makefile's cells and lef rules."""
     gds = []
     for cell in cells:
         target = folder / f"{cell}.gds"
-        result = subprocess.run(
-            ["klayout", "-zz", "-rd", f"cell={cell}", "-rd", f"out={target}", "-r", str(ROOT / "tools" / "draw_cell.py")],
-            capture_output=True, text=True, timeout=120)
+        result = draw_cell(cell, target)
         assert result.returncode == 0 and target.is_file(), f"{cell} was not drawn:\n{result.stderr}{result.stdout}"
         gds.append(target)
 

@@ -48,6 +48,14 @@ def test_negative_width_in_core(tmpl):
     assert info.value.status == "argument"
 
 
+@pytest.mark.parametrize("width", [302, 742])
+def test_width_off_the_5_nm_grid_in_core(tmpl, width):
+    # the PCells refuse such a width first, so only a caller of the C API reaches the core with it
+    with pytest.raises(core.BoskError, match=f"device n w {width} nm is not a positive multiple of 5 nm") as info:
+        make_cell("BAD", [(NMOS, "n", "Y", "A", "VSS", width, 130)], [], tmpl)
+    assert info.value.status == "argument"
+
+
 def test_width_just_past_each_limit(tmpl):
     make_cell("LOW", [(NMOS, "n", "Y", "A", "VSS", 300, 130)], [], tmpl)
     with pytest.raises(core.BoskError, match="finger width of 295 nm, outside 300 to 870 nm"):

@@ -1,12 +1,11 @@
 """Every cell draws the same GDS twice, and needs no more columns or Metal2 wires than recorded."""
 
 import json
-import os
 import subprocess
 
 import pytest
 
-from conftest import ROOT, make_cell, recipe, recipe_template
+from conftest import ROOT, draw_cell, make_cell, recipe, recipe_template
 from bosk import core
 from bosk.params import ParameterError
 
@@ -69,9 +68,7 @@ def test_same_gds_twice(name, tmp_path):
     outputs = []
     for run in range(2):
         target = tmp_path / f"{name}_{run}.gds"
-        result = subprocess.run(
-            ["klayout", "-zz", "-rd", f"cell={name}", "-rd", f"out={target}", "-r", str(ROOT / "tools" / "draw_cell.py")],
-            capture_output=True, text=True, env=dict(os.environ), timeout=120)
+        result = draw_cell(name, target)
         assert result.returncode == 0, result.stderr + result.stdout
         outputs.append(target.read_bytes())
     assert outputs[0] == outputs[1]

@@ -5,7 +5,7 @@ import time
 
 import pytest
 
-from conftest import guarantee_findings, make_cell, recipe
+from conftest import guarantee_findings, make_cell, recipe, recipe_template
 from bosk import core, template
 
 NMOS, PMOS = core.NMOS, core.PMOS
@@ -131,6 +131,53 @@ def test_nearest_activ_is_reported_in_either_order(order):
 @pytest.mark.parametrize("enclosure, ok", [(rule("Cnt_d"), True), (rule("Cnt_d") - STEP, False)])
 def test_poly_contact_pad_enclosure(enclosure, ok):
     assert findings(poly_contact(0, 0, pad_enclosure=enclosure)) == ([] if ok else ["Cnt.d"])
+
+
+# Poly contact pads and their cuts
+
+def cutless(shapes):
+    return [s for s in shapes if s.layer != CONT]
+
+
+def test_poly_contact_pad_without_its_cut_is_refused():
+    lines = finding_lines(cutless(poly_contact(0, 0)))
+    assert len(lines) == 1 and lines[0].startswith("poly contact GatPoly pad of net A under its Metal1 holds no Cont"), lines
+
+
+def test_gatpoly_just_below_the_pad_size_is_no_pad():
+    # GatPoly 5 nm short of the pad cannot enclose a cut by Cnt.d, so it is a wire end under Metal1, not a contact
+    shapes = cutless(poly_contact(0, 0))
+    next(s for s in shapes if s.layer == GATPOLY).x1 -= STEP
+    assert findings(shapes) == []
+
+
+def test_pad_without_its_own_metal1_is_no_contact():
+    shapes = cutless(poly_contact(0, 0))
+    for s in shapes:
+        if s.layer == METAL1:
+            s.net = b"B"
+    assert findings(shapes) == []
+
+
+def test_pad_sized_gatpoly_on_activ_is_a_gate():
+    a, d = rule("Cnt_a"), rule("Cnt_d")
+    shapes = cutless(poly_contact(0, 0)) + [box(ACTIV, -d - 400, -d - 200, a + d + 400, a + d + 200)]
+    assert "poly" not in findings(shapes)
+
+
+@pytest.mark.parametrize("name", ["TINV_X1", "MUX2_X1", "DLAT_C2MOS_X1", "DFF_TGMS_X1", "EBUF_X8"])
+def test_each_poly_contact_of_a_cell_without_its_cut_is_refused(name):
+    r = recipe(name)
+    cell = make_cell(r.NAME, r.devices(), r.PINS, recipe_template(r))
+    cell.generate()
+    shapes = cell.shapes()
+    activ = [s for s in shapes if s.layer == ACTIV]
+    pads = [k for k, s in enumerate(shapes) if s.layer == CONT and not any(
+        a.x0 < s.x1 and s.x0 < a.x1 and a.y0 < s.y1 and s.y0 < a.y1 for a in activ)]
+    assert pads, f"{name} draws no poly contact"
+    for k in pads:
+        lines = [line for line in finding_lines(shapes[:k] + shapes[k + 1:]) if line.startswith("poly contact ")]
+        assert len(lines) == 1, f"{name} without the poly contact cut at ({shapes[k].x0}, {shapes[k].y0}) nm: {lines}"
 
 
 @pytest.mark.parametrize("gap, ok", [(rule("Cnt_f"), True), (rule("Cnt_f") - STEP, False)])

@@ -1,5 +1,7 @@
 """Router legality (design review R4): owning a node is not enough to use it."""
 
+import re
+
 import pytest
 
 from conftest import make_cell, recipe
@@ -86,6 +88,28 @@ def test_unroutable_net_names_net_and_cell(tmpl):
     assert info.value.status == "route"
     assert "of cell WALLED cannot be routed" in message
     assert "net A " in message or "net Y " in message
+    with pytest.raises(core.BoskError, match="no layout"):
+        cell.shapes()
+
+
+def scrambled(tmpl):
+    """Four N and four P devices whose drains and gates pair off with different devices of the other strip, each
+    gate net a pin. No placement of it routes, the widened ones included."""
+    count = 4
+    devices = [(NMOS, f"n{i}", f"D{i}", f"G{i}", "VSS", 740, 130) for i in range(count)]
+    devices += [(PMOS, f"p{i}", f"D{(i + 1) % count}", f"G{(i + count - 1) % count}", "VDD", 1120, 130) for i in range(count)]
+    return make_cell("SCRAMBLED", devices, [f"G{i}" for i in range(count)], tmpl)
+
+
+def test_cell_that_no_placement_routes_reports_the_first_route_error(tmpl):
+    cell = scrambled(tmpl)
+    with pytest.raises(core.BoskError) as info:
+        cell.generate()
+    assert info.value.status == "route"
+    lines = str(info.value).splitlines()
+    assert len(lines) == 2, lines
+    assert re.fullmatch(r"net G\d of cell SCRAMBLED cannot be routed: \S.*", lines[0]), lines[0]
+    assert re.fullmatch(r"  and the next \d+ placements fail as well", lines[1]), lines[1]
     with pytest.raises(core.BoskError, match="no layout"):
         cell.shapes()
 

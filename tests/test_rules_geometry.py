@@ -1,5 +1,8 @@
 """Column rules of the plan, through the C API."""
 
+import klayout.db as db
+import pytest
+
 from conftest import make_cell
 from bosk import core
 
@@ -63,3 +66,21 @@ def test_transmission_gate_gates_on_different_columns(tmpl):
     cell = make_cell("TG", [(NMOS, "n", "B", "C", "A", 740, 130), (PMOS, "p", "B", "CB", "A", 1120, 130)], ["A", "B", "C", "CB"], tmpl)
     cell.place()
     assert cell.gate_column("n") != cell.gate_column("p")
+
+
+def gate_widths(shapes):
+    """Widths of the drawn gates, left to right: the height of each piece where GatPoly crosses Activ."""
+    def region(layer):
+        return db.Region([db.Box(s.x0, s.y0, s.x1, s.y1) for s in shapes if s.layer == layer])
+    gates = (region(core.LAYER_ACTIV) & region(core.LAYER_GATPOLY)).merged()
+    return [box.height() for box in sorted((p.bbox() for p in gates.each()), key=lambda b: b.left)]
+
+
+# 875 nm is 175 grid steps, so the first finger takes the odd step; 1000 nm is 200 steps, so the first two do
+@pytest.mark.parametrize("w, fingers, widths", [(875, 2, [440, 435]), (1000, 3, [335, 335, 330]), (880, 2, [440, 440])])
+def test_uneven_finger_split_sums_to_the_width(tmpl, w, fingers, widths):
+    cell = make_cell("SPLIT", [(NMOS, "n", "Y", "A", "VSS", w, 130, fingers)], [], tmpl)
+    cell.generate()
+    drawn = gate_widths(cell.shapes())
+    assert sum(drawn) == w
+    assert sorted(drawn, reverse=True) == widths

@@ -1,7 +1,8 @@
 # Draws one cell through the BOSK PCell library; run as
-# klayout -zz -rd cell=NAME -rd out=FILE -r tools/draw_cell.py
+# klayout -zz -rd cell=NAME -rd out=FILE [-rd parameters=JSON] -r tools/draw_cell.py
 # KLayout swallows SystemExit with status 0, so failures are raised as RuntimeError.
 import importlib.util
+import json
 import sys
 import time
 from pathlib import Path
@@ -26,10 +27,19 @@ if spec is None or not recipe_path.is_file():
 recipe = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(recipe)
 
+# recipe parameters other than the defaults, as a JSON object
+text = globals().get("parameters") or "{}"
+try:
+    parameters = json.loads(text)
+except json.JSONDecodeError as error:
+    raise RuntimeError(f"draw_cell.py: {name}: parameters {text!r} are no JSON object: {error}") from None
+if not isinstance(parameters, dict):
+    raise RuntimeError(f"draw_cell.py: {name}: parameters {text!r} are no JSON object")
+
 start = time.perf_counter()
 try:
     shape = getattr(recipe, "TEMPLATE", "single")
-    result = draw.write_gds(target, recipe.NAME, recipe.devices(), recipe.PINS,
+    result = draw.write_gds(target, recipe.NAME, recipe.devices(**parameters), recipe.PINS,
                             template.load(root / "templates" / f"{shape}.json"))
 except Exception as error:  # noqa: BLE001
     raise RuntimeError(f"draw_cell.py: {name}: {error}") from None

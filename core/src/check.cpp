@@ -1,7 +1,8 @@
 // Geometry guarantee: the core checks the rectangles it is about to emit against its own rule table and refuses a
 // cell that breaks one, naming the kit's rule and the place. The checks are widths and necks, cut sizes, contact
-// and via enclosures, implant and well enclosures, Metal areas and the spacings that the router keeps. Rectangles
-// are bucketed by x, so each one is compared only with its neighbours, and every search has a count limit.
+// and via enclosures, poly contact cuts, implant and well enclosures, Metal areas and the spacings that the router
+// keeps. Rectangles are bucketed by x, so each one is compared only with its neighbours, and every search has a
+// count limit.
 #include <algorithm>
 #include <functional>
 #include <cmath>
@@ -278,6 +279,7 @@ public:
         cuts_apart(cont, Cnt_b, "Cnt.b", "Cnt.a", Cnt_a);
         cuts_apart(via1, V1_b, "V1.b", "V1.a", V1_a);
         poly_to_activ();
+        poly_contacts();
         extensions();
         edges();
         pin_rooms();
@@ -705,6 +707,28 @@ private:
                 f_.add("pin access", what + " has its Via1 room within " + um(rail_band(t_)) + " um of a rail centre", cx(room), cy(room));
             if (std::min(room.x0 - b->x0, b->x1 - room.x1) < edge_keep(BOSK_LAYER_METAL2))
                 f_.add("pin access", what + " has its Via1 room within " + um(edge_keep(BOSK_LAYER_METAL2)) + " um of the cell edge", cx(room), cy(room));
+        }
+    }
+
+    // A poly contact pad is a GatPoly rectangle off Activ, at least the pad's size, under Metal1 of its own net
+    // over the place of the cut. Such a pad must hold a Cont, else the net's Metal1 and its gates are not joined.
+    void poly_contacts() {
+        const auto &v = g_.items[gatpoly];
+        for (const Item &p : v) {
+            if (f_.full()) return;
+            const Rect &r = p.rect;
+            if (r.width() < poly_pad || r.height() < poly_pad) continue;
+            bool cut = false, on_activ = false, metal = false;
+            g_.near(cont, r, 0, [&](int c) { cut = cut || contains(r, g_.rect(cont, c)); });
+            if (cut) continue;
+            g_.near(activ, r, 0, [&](int a) { on_activ = on_activ || overlaps(g_.rect(activ, a), r); });
+            if (on_activ) continue;
+            Rect place = Rect::centred((r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2, Cnt_a, Cnt_a);
+            g_.near(metal1, place, 0, [&](int m) {
+                metal = metal || (g_.items[metal1][m].net == p.net && contains(g_.rect(metal1, m), place));
+            });
+            if (metal)
+                f_.add("poly contact", "GatPoly pad of net " + label(g_.names[p.net]) + " under its Metal1 holds no Cont", cx(r), cy(r));
         }
     }
 

@@ -257,15 +257,19 @@ struct Assignment {
 };
 
 // Pairs of N and P slots whose gates may share a column: a longest common subsequence of the two strips' gate
-// nets, so that inverters and other shared gates line up instead of crossing
-static std::vector<int> anchors_of(const std::vector<Slot> &sn, const std::vector<Slot> &sp) {
+// nets, so that inverters and other shared gates line up instead of crossing. Each step of the walk takes a slot
+// of one strip or both, so more steps than slots is an internal fault, reported rather than looped on.
+static std::vector<int> anchors_of(const Cell &cell, const std::vector<Slot> &sn, const std::vector<Slot> &sp) {
     const size_t n = sn.size(), p = sp.size();
     std::vector<std::vector<int>> common(n + 1, std::vector<int>(p + 1, 0));
     for (size_t i = n; i-- > 0;)
         for (size_t j = p; j-- > 0;)
             common[i][j] = sn[i].net == sp[j].net ? common[i + 1][j + 1] + 1 : std::max(common[i + 1][j], common[i][j + 1]);
     std::vector<int> partner(n, -1);
-    for (size_t i = 0, j = 0; i < n && j < p;) {
+    size_t i = 0, j = 0;
+    for (size_t step = 0; i < n && j < p; ++step) {
+        if (step == n + p)
+            throw Error(BOSK_ERR_INTERNAL, "cell " + cell.name + ": the gate anchor walk does not end within " + std::to_string(step) + " steps");
         if (sn[i].net == sp[j].net) {
             partner[i++] = static_cast<int>(j++);
         } else if (common[i + 1][j] >= common[i][j + 1]) {
@@ -290,7 +294,7 @@ static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &o
     std::vector<Slot> sn = slots_of(cell, on), sp = slots_of(cell, op);
     std::vector<int> partner_n(sn.size(), -1), partner_p(sp.size(), -1);
     if (anchored) {
-        partner_n = anchors_of(sn, sp);
+        partner_n = anchors_of(cell, sn, sp);
         for (size_t i = 0; i < sn.size(); ++i)
             if (partner_n[i] >= 0) partner_p[partner_n[i]] = static_cast<int>(i);
     }
@@ -320,7 +324,9 @@ static Assignment assign(const Cell &cell, const Ordering &on, const Ordering &o
         throw Error(BOSK_ERR_INTERNAL, "cell " + cell.name + ": no free gate column for net " + cell.net_names[slot.net] +
                                            " within " + std::to_string(most) + " columns");
     };
-    while (i < sn.size() || j < sp.size()) {
+    for (size_t step = 0; i < sn.size() || j < sp.size(); ++step) {
+        if (step == sn.size() + sp.size())
+            throw Error(BOSK_ERR_INTERNAL, "cell " + cell.name + ": the gate column assignment does not end within " + std::to_string(step) + " steps");
         int mn = i < sn.size() ? least(sn, a.n_columns, i) : INT_MAX;
         int mp = j < sp.size() ? least(sp, a.p_columns, j) : INT_MAX;
         bool together = i < sn.size() && j < sp.size() &&

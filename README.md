@@ -73,7 +73,7 @@ the share of the block router's Metal2 tracks that each cell leaves free.
 | `cells/NAME/` | recipe, CDL written by hand, Verilog model, pin directions |
 | `lef/` | committed LEF, equal to the one `make` builds |
 | `signoff/` | sign-off configuration, locked specification, open items |
-| `tests/` | pytest suite; `cases/` our inputs, `faults/` planted test bugs |
+| `tests/` | pytest suite; `cases/` our inputs, `faults/` planted test bugs, `faults/core/` mutants of the core |
 | `tools/` | generators |
 | `benches/race/`, `benches/ebuf_enable/` | signoff benches: the race of two flip-flops, and EN against A of EBUF_X8 |
 | `benches/study/` | short ngspice studies behind the design review |
