@@ -33,10 +33,11 @@ Measured
 
 These are the stage times that ``.ci/run`` printed under
 ``taskset -c 0,1 bash .ci/run`` with an empty HOME, for a clean clone of
-the commit "Geometry guarantee table names Act.c, the rail via band and pin access", with TINV_X1, MUX2_X1,
-DLAT_C2MOS_X1, DFF_TGMS_X1 and EBUF_X8 in the library, the race bench at tt
-and ss in ``signoff run``, and the enable bench of EBUF_X8 at tt and ss and
-the block routing test in the tests. Only the stages built so far are timed,
+the commit whose message begins "Tests for what a mutation run of the core let
+through", with TINV_X1, MUX2_X1, DLAT_C2MOS_X1, DFF_TGMS_X1 and EBUF_X8 in the
+library, the race bench at tt and ss in ``signoff run``, and the enable bench
+of EBUF_X8 at tt and ss, the block routing test, the five core mutants and the
+drawing of every recipe at the ends of its ranges in the tests. Only the stages built so far are timed,
 and the open stages stand in ``signoff/pending`` as
 ``plan:budget:ci_two_cores``.
 
@@ -48,13 +49,14 @@ and the open stages stand in ``signoff/pending`` as
    * - install
      - 6 s
    * - ``make test`` (core build, layouts and pytest)
-     - 316 s
+     - 408 s
    * - ``make`` (LEF and ``signoff run`` with its faults)
-     - 106 s
+     - 105 s
    * - whole run
-     - 428 s
+     - 519 s
    * - ``tests/test_block_routing.py`` alone under ``taskset -c 0,1``, cells
        drawn, block routed to zero violations and checked with the kit's DRC
      - 107 s
 
-``make test`` stays within its 7 minutes with the block routing test in it.
+``make test`` stays within its 7 minutes, by 12 s. ``tests/test_core_mutants.py``
+alone took 54 s under ``taskset -c 6,7``, most of it in five builds of the core.
