@@ -19,7 +19,15 @@ CORE_SOURCES := $(wildcard core/src/*.cpp core/src/*.hpp core/src/*.inc core/inc
 # a drawing cut off by the guard leaves no GDS behind
 .DELETE_ON_ERROR:
 
-.PHONY: all core cells lef views signoff test test-router test-grid-full venv clean
+# cells that char characterises; the latch and the flip-flop follow
+CHAR_CELLS := TINV_X1 MUX2_X1 EBUF_X8
+EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
+LIB_TYP := build/lib/bosk_typ_1p20V_25C.lib
+LIB_SLOW := build/lib/bosk_slow_1p08V_125C.lib
+CHAR_SOURCES := $(wildcard char/*.py) signoff/bosk.limits.toml build/lef/bosk.lef
+VERILOG := build/verilog/bosk.v
+
+.PHONY: all core cells lef libs verilog views signoff test test-router test-grid-full venv clean
 
 all: signoff
 
@@ -44,12 +52,34 @@ build/lef/bosk.lef build/lef/bosk_sites.lef &: $(GDS) $(CELLS:%=cells/%/pins.jso
 	@mkdir -p build/lef
 	$(PYTHON_EXE) tools/write_lef.py $(GDS:%=--gds %) $(CELLS:%=--pins cells/%/pins.json) --out build/lef/bosk.lef --sites-out build/lef/bosk_sites.lef
 
+# The extracted netlists are those that the arcs check simulates again
+$(EXTRACTED) &: $(CHAR_CELLS:%=$(GDS_DIR)/%.gds) $(CHAR_CELLS:%=cells/%/%.cdl) signoff/bosk.toml
+	signoff extract signoff/bosk.toml $(CHAR_CELLS)
+
+libs: $(LIB_TYP) $(LIB_SLOW)
+
+$(LIB_TYP): $(EXTRACTED) $(CHAR_SOURCES)
+	python3 -m char --corner tt --out $@ --cells $(CHAR_CELLS)
+
+$(LIB_SLOW): $(EXTRACTED) $(CHAR_SOURCES)
+	python3 -m char --corner ss --out $@ --cells $(CHAR_CELLS)
+
+# Verilog takes its path delays from the committed typical Liberty, so that it does not move with the last digit of
+# a rebuilt figure
+verilog: $(VERILOG)
+
+$(VERILOG): lib/bosk_typ_1p20V_25C.lib $(CELLS:%=cells/%/%.v) tools/write_verilog.py char/liberty_read.py
+	python3 tools/write_verilog.py --liberty lib/bosk_typ_1p20V_25C.lib --out $@ $(CELLS)
+
 # Copy the built views over the committed ones after a change that moves them
-views: lef
+views: lef libs verilog
 	cp build/lef/bosk.lef lef/bosk.lef
 	cp build/lef/bosk_sites.lef lef/bosk_sites.lef
+	mkdir -p lib verilog
+	cp $(LIB_TYP) $(LIB_SLOW) lib/
+	cp $(VERILOG) verilog/bosk.v
 
-signoff: cells lef
+signoff: cells lef libs verilog
 	signoff run signoff/bosk.toml
 
 $(PY):

@@ -1,0 +1,93 @@
+"""What the characteriser measures on each cell: its pins, the side states of every arc, and its leakage states."""
+
+from dataclasses import dataclass, field
+from itertools import product
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A timing arc from one input to the output. Each side state holds the other inputs at fixed levels; the
+    table takes the slowest of them at every point. An enable arc starts the output at the other rail, and a
+    disable arc is taken with the output held at mid-supply."""
+
+    related: str
+    kind: str  # combinational, enable or disable
+    sense: str  # positive_unate or negative_unate
+    sides: tuple  # of dicts: input -> 0 or 1
+    when: str = ""
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    inputs: tuple
+    output: str
+    function: str
+    arcs: tuple
+    passive: dict  # input -> side states in which it switches no output
+    capacitance_sides: dict = field(default_factory=dict)  # input -> side states, where not every state is taken
+    three_state: str = ""
+    enable: str = ""  # the input that enables a three-state output, active high
+
+    def evaluate(self, levels):
+        """The output's level for the input levels, or None where a three-state output is off."""
+        if self.enable and not levels[self.enable]:
+            return None
+        python = self.function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+        return int(bool(eval(python, {"__builtins__": {}}, dict(levels))))
+
+    def states(self):
+        """Every input state, as dicts, in the order of the inputs with the first input changing fastest."""
+        out = []
+        for values in product((0, 1), repeat=len(self.inputs)):
+            out.append(dict(zip(self.inputs, reversed(values))))
+        return out
+
+    def leakage_states(self):
+        """Input states, and for a three-state output that is off, the output held at each rail."""
+        out = []
+        for state in self.states():
+            if self.evaluate(state) is None:
+                out += [dict(state, **{self.output: level}) for level in (0, 1)]
+            else:
+                out.append(state)
+        return out
+
+
+def when(state):
+    return "&".join(("" if level else "!") + pin for pin, level in state.items())
+
+
+TINV_X1 = Cell(
+    name="TINV_X1", inputs=("A", "EN"), output="Z", function="!A", three_state="!EN", enable="EN",
+    arcs=(
+        Arc("A", "combinational", "negative_unate", ({"EN": 1},)),
+        Arc("EN", "enable", "positive_unate", ({"A": 0}, {"A": 1})),
+        Arc("EN", "disable", "negative_unate", ({"A": 1}, {"A": 0})),
+    ),
+    passive={"A": ({"EN": 0},)},
+)
+
+EBUF_X8 = Cell(
+    name="EBUF_X8", inputs=("A", "EN"), output="Z", function="A", three_state="!EN", enable="EN",
+    arcs=(
+        Arc("A", "combinational", "positive_unate", ({"EN": 1},)),
+        Arc("EN", "enable", "positive_unate", ({"A": 1}, {"A": 0})),
+        Arc("EN", "disable", "negative_unate", ({"A": 0}, {"A": 1})),
+    ),
+    passive={"A": ({"EN": 0},)},
+)
+
+MUX2_X1 = Cell(
+    name="MUX2_X1", inputs=("A0", "A1", "S"), output="X", function="(A0&!S)|(A1&S)",
+    arcs=(
+        Arc("A0", "combinational", "positive_unate", ({"A1": 0, "S": 0}, {"A1": 1, "S": 0})),
+        Arc("A1", "combinational", "positive_unate", ({"A0": 0, "S": 1}, {"A0": 1, "S": 1})),
+        Arc("S", "combinational", "positive_unate", ({"A0": 0, "A1": 1},), when="!A0&A1"),
+        Arc("S", "combinational", "negative_unate", ({"A0": 1, "A1": 0},), when="A0&!A1"),
+    ),
+    passive={"A0": ({"A1": 0, "S": 1}, {"A1": 1, "S": 1}), "A1": ({"A0": 0, "S": 0}, {"A0": 1, "S": 0}),
+             "S": ({"A0": 0, "A1": 0}, {"A0": 1, "A1": 1})},
+)
+
+CELLS = {cell.name: cell for cell in (TINV_X1, MUX2_X1, EBUF_X8)}
