@@ -76,7 +76,7 @@ views: lef libs verilog
 	cp build/lef/bosk.lef lef/bosk.lef
 	cp build/lef/bosk_sites.lef lef/bosk_sites.lef
 	mkdir -p lib verilog
-	cp $(LIB_TYP) $(LIB_SLOW) lib/
+	cp $(LIB_TYP) $(LIB_SLOW) $(LIB_TYP:.lib=.json) $(LIB_SLOW:.lib=.json) lib/
 	cp $(VERILOG) verilog/bosk.v
 
 signoff: cells lef libs verilog

@@ -74,9 +74,13 @@ def main(argv=None):
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(liberty.library_text(corner, written))
-    report = {cell.name: {"capacitance_pf": {pin: [dict(c, rise=c["rise"] * 1e12, fall=c["fall"] * 1e12) for c in caps]
+    def rounded(value):
+        return float(f"{value:.6g}")
+
+    report = {cell.name: {"capacitance_pf": {pin: [dict(c, rise=rounded(c["rise"] * 1e12), fall=rounded(c["fall"] * 1e12))
+                                                   for c in caps]
                                              for pin, caps in figures["capacitance"].items()},
-                          "leakage_pw": [[liberty.when_of(s), w * 1e12] for s, w in figures["leakage"]]}
+                          "leakage_pw": [[liberty.when_of(s), rounded(w * 1e12)] for s, w in figures["leakage"]]}
               for cell, area, figures in written}
     out.with_suffix(".json").write_text(json.dumps(report, indent=1) + "\n")
     print(f"char: wrote {out} ({len(jobs)} decks)")

@@ -16,6 +16,11 @@ class Job:
     points: list
     read: Callable  # values printed at each point -> figures
 
+    @property
+    def transients(self):
+        """Transient analyses that the deck runs: one for each point, none for an operating point."""
+        return self.text.count("\ntran ")
+
 
 TABLE_POINTS = [{"slew": s * 1e-9, "load": c * 1e-12} for s in SLEWS_NS for c in LOADS_PF]
 SLEW_POINTS = [{"slew": s * 1e-9, "load": LOADS_PF[0] * 1e-12} for s in SLEWS_NS]
