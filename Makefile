@@ -89,8 +89,9 @@ $(PY):
 
 venv: $(PY)
 
-# The enable bench's tests simulate the drawn EBUF_X8, so the layouts come first
-test: $(CORE) $(PY) $(GDS)
+# The enable bench's tests simulate the drawn EBUF_X8, and the cross-checks of char the extracted cells, so the
+# layouts and the extraction come first
+test: $(CORE) $(PY) $(GDS) $(EXTRACTED)
 	$(PY) -m pytest -q tests
 
 # The router's legality tests alone, for the shared-node fault

@@ -90,3 +90,19 @@ In this kit at tt and 25 C a longer gate lowers the off current of the lv PMOS
 but raises that of the lv NMOS and the gate current of both. A low-leakage
 variant therefore lengthens only devices that are off in every disabled or
 stored state and leak less when longer, and the bench checks the result.
+
+The Liberty written by ``char/`` states its leakage in the same terms. Every
+enabled input state has a ``leakage_power``, and every disabled state has two,
+whose ``when`` names Z (``A&!EN&Z`` and ``A&!EN&!Z``), with Z held at that rail
+by an ideal source. Each value is the power of every source, the holder
+included, so the Liberty's worst state of our cell and this bench's figure for
+it measure the same condition at the same corner. ``cell_leakage_power`` is the
+worst state, where the kit's Liberty gives the mean of its states.
+
+The ``arcs`` check of ``signoff run`` holds no disabled state in its leakage
+deck. We read its decks for TINV_X1: it simulated the two enabled states, and
+with a Liberty that listed only disabled states it reported the leakage as not
+simulated, because no allowed input sequence shows those states. A floating Z
+is therefore never compared, and the disabled states of the Liberty are ours
+to test. ``tests/test_char_crosscheck.py`` compares one of them with a second
+simulation.

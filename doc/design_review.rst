@@ -92,9 +92,10 @@ Severity is as the review gave it.
        output edges from one transient, and the block routed on the
        committed Liberty beside characterisation.
      - A CI run on two cores (``taskset -c 0,1``) that prints the time of
-       each stage, and a test that fails when a cell's transient count
-       passes its budget. Pending as ``plan:budget:ci_two_cores`` and
-       ``plan:char:transient_budget``.
+       each stage, and the transient budget test of ``tests/test_char.py``,
+       which fails when a cell's transient count passes its budget in the
+       document "Budgets". The stages not built yet are pending as
+       ``plan:budget:ci_two_cores``.
    * - R6
      - A latch or flip-flop with one set of inputs can hold either value. A
        DC run that sets only the inputs measures whichever state the solver
@@ -117,14 +118,15 @@ Severity is as the review gave it.
      - Generators write into ``build/``, sign-off reads the built copies,
        and ``[[rebuilt]]`` pairs each committed view with its built copy.
        Each fault's build remakes what its patch touches.
-     - The ``rebuilt`` check, with entries for the cell LEF and the sites
-       LEF, each against its copy in ``build/lef/``. The ``faults`` check
-       with ``router_shared_node``, which must fail ``lvs`` and stands as a
-       listed miss, and ``ebuf_enable_sense``, whose patch to the
-       hand-written model of EBUF_X8 reaches the ``logic`` check. The
-       entries for Liberty and the generated Verilog are pending as
-       ``bosk:liberty``, ``plan:view:verilog`` and
-       ``plan:fault:liberty_three_state``.
+     - The ``rebuilt`` check, with entries for the cell LEF, the sites LEF,
+       the Liberty of both corners and the Verilog, each against its copy
+       in ``build/``. The ``faults`` check with ``router_shared_node``,
+       which must fail ``lvs`` and stands as a listed miss,
+       ``ebuf_enable_sense``, whose patch to the hand-written model of
+       EBUF_X8 reaches the ``logic`` check through ``make verilog``, and
+       ``liberty_three_state``, whose build removes the ``three_state``
+       line of TINV_X1 from the built typical Liberty and must fail
+       ``liberty``.
    * - R8
      - A0 and A1 of a transmission-gate mux and D of a transmission-gate
        flip-flop sat on transmission-gate diffusion. A0's capacitance
@@ -135,11 +137,12 @@ Severity is as the review gave it.
      - serious
      - An input inverter ahead of every transmission-gate data input (A0,
        A1, D and SI), which also gives X = S ? A1 : A0.
-     - A bench that measures A0's capacitance with S at 0 and at 1, and the
-       ``arcs`` and ``logic`` checks on the mux and the flip-flop. Pending
-       as ``plan:bench:mux2_input_capacitance``, ``plan:cell:MUX2_X1``,
-       ``plan:cell:DFF_TGMS_X1``, ``plan:fault:mux2_swapped_inputs`` and
-       ``bosk:arcs``.
+     - ``char/`` measures A0's and A1's capacitance with S at 0 and at 1,
+       and the Liberty gives the larger. The test of ``tests/test_char.py``
+       prints both from the report beside each Liberty and fails if they
+       differ by more than 1.35 times. The ``arcs`` and ``logic`` checks on
+       the mux, and on the flip-flop once it is characterised (pending as
+       ``bosk:arcs:DFF_TGMS_X1/*``).
    * - R9
      - CI ran the block after the central cells only, but the block uses
        every row cell, and no cell's GDS is committed.
@@ -344,3 +347,41 @@ each piece is built.
      - ``tests/test_params.py``: ``"1e-6"`` draws 1 um, ``"0.74um"`` draws
        0.74 um, and ``"0.74"`` is refused with the parameter, the value read
        and the range.
+
+Findings of the review of the routability, characterisation, views, block and low-leakage work
+-----------------------------------------------------------------------------------------------
+
+A review of the next pieces of work read the plan and their descriptions
+before they were handed out. Its findings are added here as each piece is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Characterisation of 20 cells at two corners, counted with 16
+       constraint points, two data edges, setup and hold on 12 constrained
+       pins and four search steps, came to about 6,900 search transients
+       (25 CPU-minutes at 0.22 s each) and 5,900 table transients
+       (10 CPU-minutes). That is 35 CPU-minutes before the block's 10 and
+       before ``arcs`` simulates anything again, against 40 CPU-minutes
+       for both. One transient of the extracted flip-flop took 0.2 s at a
+       100 ps largest step and 3 to 6 s at 5 ps.
+     - not graded
+     - Each cell's transient time is measured at the step used, and a
+       finer step is shown to move no figure by more than 1%. The stored
+       value of a search is loaded with ``.ic``, so that a search transient
+       holds one clock edge. The search steps are fixed from the measured
+       time, the whole library's count and time with ``arcs`` is projected
+       in the document "Budgets", and cuts come from how runs are made, never
+       from table points, corners or cells.
+     - The transient budget test of ``tests/test_char.py``, the step study
+       of ``benches/study/char_step.py`` in the document "Characterisation
+       time", and the two-core CI time and the projection in the document
+       "Budgets". The sequential searches come with the next issue.

@@ -11,8 +11,8 @@ PCell library named `BOSK` drives the core through its C API and writes the GDS.
 
 | command | what it does |
 |---|---|
-| `make` | builds the core, draws every cell, writes the LEF and runs `signoff run signoff/bosk.toml` |
-| `make test` | builds the core, draws the cells and runs the pytest suite |
+| `make` | builds the core, draws every cell, writes the LEF, characterises the cells into Liberty, writes the Verilog and runs `signoff run signoff/bosk.toml` |
+| `make test` | builds the core, draws the cells, extracts the characterised ones and runs the pytest suite |
 
 Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the open-items list `signoff/pending`, which also holds every cell, bench and fault of the plan that is not
@@ -52,16 +52,24 @@ ranges and what a refused variant holds are given in the document "PCell library
 
 ## Cells
 
-| cell | function | sites | area (um2) | kit cell | kit area (um2) |
-|---|---|---|---|---|---|
-| TINV_X1 | Z = !A while EN is high, else high impedance | 7 | 12.70 | sg13g2_einvn_2 | 16.33 |
-| MUX2_X1 | X = S ? A1 : A0 | 14 | 25.40 | sg13g2_mux2_1 | 18.14 |
-| DLAT_C2MOS_X1 | Q follows D while GATE is high, holds while it is low | 15 | 27.22 | sg13g2_dlhq_1 | 30.84 |
-| DFF_TGMS_X1 | Q takes D on the rising edge of CLK | 27 | 48.99 | sg13g2_dfrbp_1 | 52.62 |
-| EBUF_X8 | Z = A while EN is high, else high impedance (double height) | 22 | 79.83 | sg13g2_ebufn_8 | 45.36 |
+| cell | function | sites | area (um2) | delay (ps) | worst leakage (pW) | kit cell | kit area (um2) | kit delay (ps) | kit worst leakage (pW) |
+|---|---|---|---|---|---|---|---|---|---|
+| TINV_X1 | Z = !A while EN is high, else high impedance | 7 | 12.70 | 246.4 | 166 | sg13g2_einvn_2 | 16.33 | 141.3 | 279 |
+| MUX2_X1 | X = S ? A1 : A0 | 14 | 25.40 | 228.7 | 309 | sg13g2_mux2_1 | 18.14 | 234.2 | 274 |
+| DLAT_C2MOS_X1 | Q follows D while GATE is high, holds while it is low | 15 | 27.22 | | | sg13g2_dlhq_1 | 30.84 | | |
+| DFF_TGMS_X1 | Q takes D on the rising edge of CLK | 27 | 48.99 | | | sg13g2_dfrbp_1 | 52.62 | | |
+| EBUF_X8 | Z = A while EN is high, else high impedance (double height) | 22 | 79.83 | 143.8 | 1196 | sg13g2_ebufn_8 | 45.36 | 129.9 | 1154 |
 
-The figures were printed by `tools/cell_report.py` and are reported in `doc/first_figures.rst` with that run, beside
-the share of the block router's Metal2 tracks that each cell leaves free.
+The sites and areas were printed by `tools/cell_report.py` and are reported in `doc/first_figures.rst` with that run,
+beside the share of the block router's Metal2 tracks that each cell leaves free.
+
+The delays and leakages are those of the typical corner (1.2 V, 25 C), printed by `tools/kit_compare.py` from
+`lib/bosk_typ_1p20V_25C.lib` of the commit whose message begins "char: decks, runs and Liberty" and from the kit's
+`sg13g2_stdcell_typ_1p20V_25C.lib`. The delay is the mean of the rise and fall delays from the data input (A or A0)
+at an input transition of 0.0966 ns and a load of 0.039 pF, read linearly between table points where the kit's index
+differs. The worst leakage is the largest `leakage_power` state. The kit lists only enabled states for its tri-state
+cells, and ours adds each disabled state with Z held at either rail. DLAT_C2MOS_X1 and DFF_TGMS_X1 are not
+characterised yet.
 
 ## Layout of the repository
 
@@ -72,6 +80,9 @@ the share of the block router's Metal2 tracks that each cell leaves free.
 | `templates/` | single- and double-height templates measured from the kit |
 | `cells/NAME/` | recipe, CDL written by hand, Verilog model, pin directions |
 | `lef/` | committed LEF, equal to the one `make` builds |
+| `char/` | characteriser: ngspice decks from each cell's arcs, runs on a worker pool, Liberty |
+| `lib/` | committed Liberty of tt and ss with the capacitance and leakage report of each, equal to the built ones within sign-off's tolerance |
+| `verilog/` | committed Verilog of the library, with path delays from the committed typical Liberty |
 | `signoff/` | sign-off configuration, locked specification, open items |
 | `tests/` | pytest suite; `cases/` our inputs, `faults/` planted test bugs, `faults/core/` mutants of the core |
 | `tools/` | generators |
