@@ -53,7 +53,7 @@ build/lef/bosk.lef build/lef/bosk_sites.lef &: $(GDS) $(CELLS:%=cells/%/pins.jso
 	$(PYTHON_EXE) tools/write_lef.py $(GDS:%=--gds %) $(CELLS:%=--pins cells/%/pins.json) --out build/lef/bosk.lef --sites-out build/lef/bosk_sites.lef
 
 # The extracted netlists are those that the arcs check simulates again
-$(EXTRACTED) &: $(CHAR_CELLS:%=$(GDS_DIR)/%.gds) $(CHAR_CELLS:%=cells/%/%.cdl) signoff/bosk.toml
+$(EXTRACTED) &: $(CHAR_CELLS:%=$(GDS_DIR)/%.gds) $(foreach c,$(CHAR_CELLS),cells/$(c)/$(c).cdl) signoff/bosk.toml
 	signoff extract signoff/bosk.toml $(CHAR_CELLS)
 
 libs: $(LIB_TYP) $(LIB_SLOW)
@@ -68,7 +68,7 @@ $(LIB_SLOW): $(EXTRACTED) $(CHAR_SOURCES)
 # a rebuilt figure
 verilog: $(VERILOG)
 
-$(VERILOG): lib/bosk_typ_1p20V_25C.lib $(CELLS:%=cells/%/%.v) tools/write_verilog.py char/liberty_read.py
+$(VERILOG): lib/bosk_typ_1p20V_25C.lib $(foreach c,$(CELLS),cells/$(c)/$(c).v) tools/write_verilog.py char/liberty_read.py
 	python3 tools/write_verilog.py --liberty lib/bosk_typ_1p20V_25C.lib --out $@ $(CELLS)
 
 # Copy the built views over the committed ones after a change that moves them

@@ -68,7 +68,7 @@ def main(argv=None):
         jobs = [job for cell in chosen for job in jobs_of(cell, corner, Path(args.netlists) / f"{cell.name}.spice")]
         results = run_all(jobs, Path(args.work) / corner.name, args.jobs)
         written = [(cell, area_of(lef, cell.name), figures_of(cell, jobs, results)) for cell in chosen]
-    except (CharError, OSError, KeyError) as error:
+    except (CharError, OSError, KeyError, ValueError) as error:
         print(f"char: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

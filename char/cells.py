@@ -1,6 +1,6 @@
 """What the characteriser measures on each cell: its pins, the side states of every arc, and its leakage states."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from itertools import product
 
 
@@ -25,7 +25,6 @@ class Cell:
     function: str
     arcs: tuple
     passive: dict  # input -> side states in which it switches no output
-    capacitance_sides: dict = field(default_factory=dict)  # input -> side states, where not every state is taken
     three_state: str = ""
     enable: str = ""  # the input that enables a three-state output, active high
 

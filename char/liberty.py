@@ -87,9 +87,11 @@ def table(group, template, values, indent):
     if len(values) == len(SLEWS_NS) * len(LOADS_PF):
         width = len(LOADS_PF)
         rows = [", ".join(number(v) for v in values[r * width:(r + 1) * width]) for r in range(len(SLEWS_NS))]
-    else:
+    elif len(values) == len(SLEWS_NS):
         width = 1
         rows = [", ".join(number(v) for v in values)]
+    else:
+        raise ValueError(f"{group}: {len(values)} values fit neither a {len(SLEWS_NS)} x {len(LOADS_PF)} table nor one row")
     lines = [f"{pad}{group} ({template}) {{", f'{pad}  index_1 ("{INDEX_1}");']
     if width > 1:
         lines.append(f'{pad}  index_2 ("{INDEX_2}");')

@@ -30,7 +30,10 @@ class Group:
         rows = self.complex.get("values")
         if not rows:
             raise LibertyError(f"{self.kind} {self.args}: no values")
-        return [[float(v) for v in row.split(",")] for row in rows[0]]
+        try:
+            return [[float(v) for v in row.split(",")] for row in rows[0]]
+        except ValueError as error:
+            raise LibertyError(f"{self.kind} {self.args}: {error}") from None
 
 
 def tokens(text):

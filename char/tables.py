@@ -15,6 +15,7 @@ class Job:
     text: str
     points: list
     read: Callable  # values printed at each point -> figures
+    names: tuple = ()  # the values that every point prints
 
     @property
     def transients(self):
@@ -131,7 +132,7 @@ def combinational(cell, corner, netlist, ports, arc, index):
                     for k in range(len(arc.sides))]))
         return table
 
-    return Job(cell.name, f"{arc.related}_{cell.output}_{index}", deck.text(TABLE_POINTS, times_of), TABLE_POINTS, read)
+    return Job(cell.name, f"{arc.related}_{cell.output}_{index}", deck.text(TABLE_POINTS, times_of), TABLE_POINTS, read, tuple(deck.names))
 
 
 def enable(cell, corner, netlist, ports, arc, index):
@@ -158,7 +159,7 @@ def enable(cell, corner, netlist, ports, arc, index):
                 table[out].append((values[f"d1_{k}"], values[f"s1_{k}"], energy(values, k, 1, times, vdd, point["load"], out == "rise")))
         return table
 
-    return Job(cell.name, f"{arc.related}_{cell.output}_enable_{index}", deck.text(TABLE_POINTS, times_of), TABLE_POINTS, read)
+    return Job(cell.name, f"{arc.related}_{cell.output}_enable_{index}", deck.text(TABLE_POINTS, times_of), TABLE_POINTS, read, tuple(deck.names))
 
 
 def disable(cell, corner, netlist, ports, arc, index):
@@ -195,7 +196,7 @@ def disable(cell, corner, netlist, ports, arc, index):
         times = times_of(point)
         return {**times, "stop": times["t2"]}
 
-    return Job(cell.name, f"{arc.related}_{cell.output}_disable_{index}", deck.text(SLEW_POINTS, plan), SLEW_POINTS, read)
+    return Job(cell.name, f"{arc.related}_{cell.output}_disable_{index}", deck.text(SLEW_POINTS, plan), SLEW_POINTS, read, tuple(deck.names))
 
 
 def passive(cell, corner, netlist, ports, pin):
@@ -218,7 +219,7 @@ def passive(cell, corner, netlist, ports, pin):
                 table[into].append(max(energy(values, k, edge, times, vdd, 0.0, False) for k in range(len(sides))))
         return table
 
-    return Job(cell.name, f"{pin}_passive", deck.text(SLEW_POINTS, times_of), SLEW_POINTS, read)
+    return Job(cell.name, f"{pin}_passive", deck.text(SLEW_POINTS, times_of), SLEW_POINTS, read, tuple(deck.names))
 
 
 def capacitance(cell, corner, netlist, ports):
@@ -256,7 +257,7 @@ def capacitance(cell, corner, netlist, ports):
             out.setdefault(pin, []).append({"side": side, "rise": -values[f"up_{k}"] / vdd, "fall": values[f"down_{k}"] / vdd})
         return out
 
-    return Job(cell.name, "capacitance", deck.text(CAPACITANCE_POINTS, times_of), CAPACITANCE_POINTS, read)
+    return Job(cell.name, "capacitance", deck.text(CAPACITANCE_POINTS, times_of), CAPACITANCE_POINTS, read, tuple(deck.names))
 
 
 def leakage(cell, corner, netlist, ports):
@@ -280,4 +281,4 @@ def leakage(cell, corner, netlist, ports):
     def read(printed):
         return [(state, printed[0][f"p_{k}"]) for k, state in enumerate(states)]
 
-    return Job(cell.name, "leakage", deck.text([{}], lambda point: {}), [{}], read)
+    return Job(cell.name, "leakage", deck.text([{}], lambda point: {}), [{}], read, tuple(deck.names))

@@ -80,8 +80,6 @@ def test_parse_garbled_value_names_cell_deck_and_point(text):
         parse(bare_job(2), output)
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="char/run.py parse() takes nan and inf as numbers, so a value printed as one reaches the Liberty")
 @pytest.mark.parametrize("text", ["nan", "inf"])
 def test_parse_not_a_finite_number_fails(text):
     with pytest.raises(CharError, match=r"^TINV_X1 A_Z_0 point 0: d1_0 is "):
@@ -111,9 +109,6 @@ def test_deck_with_fatal_error_names_cell_and_deck(tmp_path):
         run_one(job, tmp_path / "run")
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="char/run.py run_one() does not read ngspice's output for lines that it ignored, so a deck "
-                          "whose load line ngspice dropped gives figures without the load")
 def test_deck_with_an_ignored_line_fails(monkeypatch, tmp_path):
     job = one_point_job(monkeypatch, cells.TINV_X1.arcs[0])
     job.text = job.text.replace("cload_0 out_0 0 {load}", "cload_0 out_0")
@@ -121,8 +116,6 @@ def test_deck_with_an_ignored_line_fails(monkeypatch, tmp_path):
         run_one(job, tmp_path / "run")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="char/run.py run_one() reports a value that a point's line lacks without the point")
 def test_missing_value_names_cell_deck_and_point(monkeypatch, tmp_path):
     job = one_point_job(monkeypatch, cells.TINV_X1.arcs[0])
     standin(monkeypatch, "point 0 s1_0=1e-11 q1_0=0 l1_0=0 d2_0=1e-11 s2_0=1e-11 q2_0=0 l2_0=0")
@@ -130,9 +123,6 @@ def test_missing_value_names_cell_deck_and_point(monkeypatch, tmp_path):
         run_one(job, tmp_path / "run")
 
 
-@pytest.mark.xfail(strict=True, raises=KeyError,
-                   reason="char/run.py spiceinit() reads PDK_ROOT before environment() checks it, so its absence is "
-                          "a bare KeyError")
 def test_unset_kit_root_fails_with_its_name(monkeypatch, tmp_path):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(CharError, match="PDK_ROOT"):
@@ -169,9 +159,6 @@ def test_main_without_netlist_fails(tmp_path, capsys):
     assert not (tmp_path / "out.lib").exists()
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="char/__main__.py main() does not catch the ValueError of decks.ports_of(), so a netlist "
-                          "without the cell's subcircuit ends in a traceback and no char: line")
 def test_main_with_netlist_lacking_the_cell_fails(tmp_path, capsys):
     (tmp_path / "TINV_X1.spice").write_text("* no subcircuit\n.subckt MUX2_X1 A0 A1 S X VDD VSS\n.ends\n")
     assert char_main.main(main_arguments(tmp_path)) != 0
@@ -334,9 +321,6 @@ def test_table_of_7_values_is_one_row():
     assert "index_2" not in table.complex
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                   reason="char/liberty.py table() writes any count other than 49 as one row, so 48 or 8 values "
-                          "become a table that no template fits")
 @pytest.mark.parametrize("count", [48, 8])
 def test_table_of_another_count_fails(count):
     with pytest.raises(Exception):

@@ -137,9 +137,6 @@ def tinv_table_broken(old, new, after="cell (TINV_X1)"):
     return text[:at] + new + text[at + len(old):]
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="char/liberty_read.py Group.values() lets the ValueError of a garbled number out, which "
-                          "tools/write_verilog.py main() does not catch, so the run ends in a traceback naming no cell")
 def test_garbled_number_in_a_table_names_the_cell(tmp_path, capsys):
     text = tinv_table_broken('values ( \\\n            "', 'values ( \\\n            "0.1x, ', after="cell_rise (")
     broken = tmp_path / "broken.lib"
@@ -149,9 +146,6 @@ def test_garbled_number_in_a_table_names_the_cell(tmp_path, capsys):
     assert capsys.readouterr().err.startswith("write_verilog.py: TINV_X1")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="tools/write_verilog.py point() passes on the error of liberty_read's Group.one(), which "
-                          "names only the timing group, so a missing cell_rise table fails without the cell or arc")
 def test_missing_table_names_the_cell(tmp_path, capsys):
     broken = tmp_path / "broken.lib"
     broken.write_text(tinv_table_broken("cell_rise (", "cell_rize ("))

@@ -37,7 +37,10 @@ def delays(cell):
             related = timing.attributes["related_pin"].strip('"')
             kind = timing.attributes.get("timing_type", "combinational")
             when = timing.attributes.get("when", "").strip('"')
-            rise, fall = point(timing, "cell_rise"), point(timing, "cell_fall")
+            try:
+                rise, fall = point(timing, "cell_rise"), point(timing, "cell_fall")
+            except LibertyError as error:
+                raise LibertyError(f"{related} to {output} ({kind}): {error}") from None
             if kind == "combinational":
                 prefix = f"if ({condition(when)}) " if when else ""
                 lines.append(f"    {prefix}({related} => {output}) = ({rise:.3f}, {fall:.3f});")
@@ -79,7 +82,14 @@ def main(argv=None):
             model = (ROOT / "cells" / name / f"{name}.v").read_text()
             if re.search(r"^\s*specify\b", model, re.M):
                 raise LibertyError(f"{name}: the hand-written model already holds a specify block")
-            parts.append(with_specify(model, name, delays(held[name])) if name in held else model)
+            if name not in held:
+                parts.append(model)
+                continue
+            try:
+                lines = delays(held[name])
+            except (LibertyError, IndexError) as error:
+                raise LibertyError(f"{name}: {error}") from None
+            parts.append(with_specify(model, name, lines))
     except (OSError, LibertyError, KeyError, IndexError) as error:
         print(f"write_verilog.py: {error}", file=sys.stderr)
         return 1
