@@ -60,3 +60,26 @@ and the open stages stand in ``signoff/pending`` as
 
 ``make test`` stays within its 7 minutes, by 12 s. ``tests/test_core_mutants.py``
 alone took 54 s under ``taskset -c 6,7``, most of it in five builds of the core.
+
+Transient budget
+----------------
+
+Each cell's characterisation at one corner may run no more transients than
+below. A deck sweeps one table inside one ngspice process, and a transient
+takes both output edges, or every side state of an enable arc, at once. The
+counts are those of the decks as they stand, so that growth fails the
+transient budget test of ``tests/test_char.py`` and a budget is raised on
+purpose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - transients
+   * - TINV_X1
+     - 113
+   * - MUX2_X1
+     - 218
+   * - EBUF_X8
+     - 113
+

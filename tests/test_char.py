@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import sys
 from itertools import product
 from pathlib import Path
@@ -23,9 +24,22 @@ REPORTS = {"tt": ROOT / "lib" / "bosk_typ_1p20V_25C.json", "ss": ROOT / "lib" / 
 LIBERTIES = {corner: path.with_suffix(".lib") for corner, path in REPORTS.items()}
 TABLE_POINTS = list(tables.TABLE_POINTS)
 
-# Transients of one cell at one corner. Each budget is the count of the decks as they stand, so that any growth
-# fails here and the budget is raised on purpose (Design review of the BOSK plan, Serious findings, R5).
-TRANSIENT_BUDGETS = {"TINV_X1": 113, "MUX2_X1": 218, "EBUF_X8": 113}
+BUDGETS = ROOT / "doc" / "budgets.rst"
+
+
+def budgets_from(text):
+    """The transient budget of each cell at one corner, from the table of the section "Transient budget" of the
+    document "Budgets" (Design review of the BOSK plan, Serious findings, R5)."""
+    section = re.search(r"^Transient budget\n-+\n(.*?)(?:^\S[^\n]*\n[-=]+\n|\Z)", text, re.M | re.S)
+    if not section:
+        raise ValueError("no section Transient budget")
+    rows = re.findall(r"^   \* - (\w+)\n     - (\d+)\n", section.group(1), re.M)
+    if not rows:
+        raise ValueError("the section Transient budget holds no table of cells and counts")
+    return {cell: int(count) for cell, count in rows}
+
+
+TRANSIENT_BUDGETS = budgets_from(BUDGETS.read_text())
 
 # The largest ratio of one input's capacitances that a single Liberty value may stand for, the factor that the arcs
 # check allows (Design review of the BOSK plan, Serious findings, R8).
@@ -457,6 +471,15 @@ def test_transients_within_budget(name):
     print(f"{name} transients: " + ", ".join(f"{cell} {count}" for cell, count in counts.items()))
     assert all(count > 0 for count in counts.values()), counts
     assert over_budget(counts) == []
+
+
+def test_budget_table_read_and_refused():
+    table = "Transient budget\n----------------\n\n.. list-table::\n\n   * - cell\n     - transients\n   * - TINV_X1\n     - 113\n"
+    assert budgets_from(table) == {"TINV_X1": 113}
+    with pytest.raises(ValueError, match="no section"):
+        budgets_from("Budgets\n=======\n")
+    with pytest.raises(ValueError, match="no table"):
+        budgets_from("Transient budget\n----------------\n\nText without a table.\n")
 
 
 def test_count_one_past_budget_fails():
