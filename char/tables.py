@@ -178,7 +178,7 @@ def disable(cell, corner, netlist, ports, arc, index):
         nets = deck.copy(k, cell, side, {arc.related: lambda name, node: f"{name} {node} 0 pwl(0 {vdd} {{t1}} {vdd} {{t1+ramp}} 0)"},
                          output_node=f"held_{k}", load=None)
         deck.add(f"vheld_{k} held_{k} 0 {vdd / 2:.6g}")
-        deck.measure(f"on_{k}", f"meas tran on_{k} avg i(vheld_{k}) from={{e1}} to={{t1}}")
+        deck.measure(f"on_{k}", f"meas tran on_{k} avg i(vheld_{k}) from=0 to={{t1}}")
         for share in (80, 20, 10):
             deck.measures.append(f"let level{share}_{k} = {share / 100}*on_{k}")
             deck.measure(f"c{share}_{k}", f"meas tran c{share}_{k} when i(vheld_{k})=$&level{share}_{k} td={{t1}} cross=1")

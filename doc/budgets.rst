@@ -33,12 +33,13 @@ Measured
 
 These are the stage times that ``.ci/run`` printed under
 ``taskset -c 0,1 bash .ci/run`` with an empty HOME, for a clean clone of
-the commit whose message begins "Tests for what a mutation run of the core let
-through", with TINV_X1, MUX2_X1, DLAT_C2MOS_X1, DFF_TGMS_X1 and EBUF_X8 in the
-library, the race bench at tt and ss in ``signoff run``, and the enable bench
-of EBUF_X8 at tt and ss, the block routing test, the five core mutants and the
-drawing of every recipe at the ends of its ranges in the tests. Only the stages built so far are timed,
-and the open stages stand in ``signoff/pending`` as
+the commit whose message begins "Transient budget of each characterised cell",
+with TINV_X1, MUX2_X1, DLAT_C2MOS_X1, DFF_TGMS_X1 and EBUF_X8 in the library,
+TINV_X1, MUX2_X1 and EBUF_X8 characterised at tt and ss, the race bench at tt
+and ss in ``signoff run``, and in the tests the enable bench of EBUF_X8, the
+block routing test, the five core mutants, the drawing of every recipe at the
+ends of its ranges and the tests of ``char/``. Only the stages built so far
+are timed, and the open stages stand in ``signoff/pending`` as
 ``plan:budget:ci_two_cores``.
 
 .. list-table::
@@ -48,18 +49,81 @@ and the open stages stand in ``signoff/pending`` as
      - time
    * - install
      - 6 s
-   * - ``make test`` (core build, layouts and pytest)
-     - 408 s
-   * - ``make`` (LEF and ``signoff run`` with its faults)
-     - 105 s
+   * - ``make test`` (core build, layouts, extraction and pytest)
+     - 411 s
+   * - ``make`` (LEF, characterisation, Verilog and ``signoff run`` with
+       its faults)
+     - 470 s
    * - whole run
-     - 519 s
+     - 887 s
    * - ``tests/test_block_routing.py`` alone under ``taskset -c 0,1``, cells
        drawn, block routed to zero violations and checked with the kit's DRC
      - 107 s
 
-``make test`` stays within its 7 minutes, by 12 s. ``tests/test_core_mutants.py``
+``make test`` stays within its 7 minutes, by 9 s. ``tests/test_core_mutants.py``
 alone took 54 s under ``taskset -c 6,7``, most of it in five builds of the core.
+
+Characterisation of the three cells took 188 s at tt and 189 s at ss under
+``taskset -c 0,1`` with two workers, 316 and 318 CPU-seconds, in a run of
+``python3 -m char`` at the same commit. ``signoff run`` with only ``liberty``
+and ``arcs`` took 7.4 s on two cores for the three cells at both corners.
+
+Characterisation time
+---------------------
+
+In the two-core run above, each deck's time is the time between the writing
+of its deck and of its output, with two workers on two cores. At tt they were
+as below, and the ss run took 1 s longer in all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - decks
+     - transients
+     - seconds
+     - seconds per transient in its table decks
+   * - TINV_X1
+     - 6
+     - 113
+     - 24
+     - 0.16 (A to Z, one copy), 0.30 (EN to Z, two copies)
+   * - MUX2_X1
+     - 9
+     - 218
+     - 95
+     - 0.57 (A0 or A1 to X, two copies), 0.29 (S to X)
+   * - EBUF_X8
+     - 6
+     - 113
+     - 201
+     - 1.22 (A to Z), 2.6 (EN to Z, two copies)
+
+Each transient runs two edges with a largest step of 5 ps, and each edge is
+given 1 ns and 40 kOhm times the load to settle, so that the supply charge of
+an edge is complete. A transient at the largest load lasts 34 ns, or 6,800
+steps of 5 ps. The time goes to these long settles at a step fixed for the
+fastest edge, to a second copy of the cell wherever an arc has two side
+states, and to EBUF_X8's extracted resistances.
+
+Projection
+----------
+
+The 20 cells of the plan at two corners, at the mean of these three cells of
+107 CPU-seconds a cell and corner, would take 71 CPU-minutes for their tables
+alone. The review's count of the sequential searches, 6,900 transients, would
+add hours at the 3 to 6 s that one transient of the extracted flip-flop took
+at a 5 ps step. This does not fit the 40 CPU-minutes that characterisation and
+the block flow share, nor 50 minutes of CI on two cores. The cut must come
+from how runs are made: a step and a settle time for each point from the
+output edge that a coarse first pass measures, and a stored value loaded with
+``.ic`` so that a search transient holds one clock edge. A trial with the
+largest step scaled by 1% of the input ramp and of 10 kOhm times the load ran
+the three cells at tt in 49 s instead of 188 s, but moved a fast output
+transition of MUX2_X1 from 31 to 58 ps, because its output inverter makes edges
+faster than the input ramp. The step must therefore follow the output edge,
+which that trial did not measure. Until the cut is made and measured, the
+projection stands in ``signoff/pending`` as ``plan:budget:char_projection``.
 
 Transient budget
 ----------------
