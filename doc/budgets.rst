@@ -106,6 +106,42 @@ steps of 5 ps. The time goes to these long settles at a step fixed for the
 fastest edge, to a second copy of the cell wherever an arc has two side
 states, and to EBUF_X8's extracted resistances.
 
+Step check
+----------
+
+``benches/study/char_step_check.py`` ran the three cells at tt with a largest step of 5 ps and of 2.5 ps, at the
+commit whose message begins "Characterisation time, projection and the open
+cut", and compared every table entry. Entries below 10 ps, or 0.1 fJ of
+energy, were compared by their difference alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tables
+     - largest move above the floor
+     - largest difference
+     - where
+   * - delays
+     - 1.6%
+     - 0.61 ps
+     - EBUF_X8, A to Z, cell_fall
+   * - transitions
+     - 4.3%
+     - 0.72 ps
+     - TINV_X1, Z fall_transition
+   * - internal energy
+     - 12%
+     - 0.39 fJ
+     - MUX2_X1, A0 switching no output, rise_power
+
+The run took 235 s at 5 ps and 353 s at 2.5 ps on two cores. So at 5 ps a
+finer step moves delays and transitions by up to a few percent where they are
+shortest, within the 5% or 2 ps that ``arcs`` allows but past the 1% that we
+ask, and the energy of an input that switches no output by more. The step
+stays at 5 ps until the step of each point follows its output edge (section
+"Projection"), and the miss stands in ``signoff/pending`` as
+``plan:char:step_check``.
+
 Projection
 ----------
 
