@@ -381,7 +381,10 @@ built.
        time, the whole library's count and time with ``arcs`` is projected
        in the document "Budgets", and cuts come from how runs are made, never
        from table points, corners or cells.
-     - The transient budget test of ``tests/test_char.py``, the step study
-       of ``benches/study/char_step.py`` in the document "Characterisation
-       time", and the two-core CI time and the projection in the document
-       "Budgets". The sequential searches come with the next issue.
+     - The transient budget test of ``tests/test_char.py``, and the
+       document "Budgets", sections "Measured", "Characterisation time",
+       "Step check" and "Projection", with the step study of
+       ``benches/study/char_step_check.py``. The step check and the
+       projection miss their bounds and stand in ``signoff/pending`` as
+       ``plan:char:step_check`` and ``plan:budget:char_projection``. The
+       sequential searches come with the next issue.
