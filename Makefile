@@ -19,8 +19,8 @@ CORE_SOURCES := $(wildcard core/src/*.cpp core/src/*.hpp core/src/*.inc core/inc
 # a drawing cut off by the guard leaves no GDS behind
 .DELETE_ON_ERROR:
 
-# cells that char characterises; the latch and the flip-flop follow
-CHAR_CELLS := TINV_X1 MUX2_X1 EBUF_X8
+# cells that char characterises
+CHAR_CELLS := $(CELLS)
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB_TYP := build/lib/bosk_typ_1p20V_25C.lib
 LIB_SLOW := build/lib/bosk_slow_1p08V_125C.lib

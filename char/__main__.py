@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import cells, decks, liberty, tables
+from . import cells, decks, liberty, sequential, tables
 from .run import CharError, run_all
 
 
@@ -33,6 +33,8 @@ def jobs_of(cell, corner, netlist):
     if text is None:
         raise CharError(f"{cell.name}: no extracted netlist {netlist}; run signoff extract first")
     ports = decks.ports_of(text, cell.name)
+    if isinstance(cell, cells.Sequential):
+        return sequential.jobs(cell, corner, Path(netlist).resolve(), ports)
     builders = {"combinational": tables.combinational, "enable": tables.enable, "disable": tables.disable}
     jobs = [builders[arc.kind](cell, corner, Path(netlist).resolve(), ports, arc, k) for k, arc in enumerate(cell.arcs)]
     jobs += [tables.passive(cell, corner, Path(netlist).resolve(), ports, pin) for pin in cell.passive]
@@ -43,6 +45,14 @@ def jobs_of(cell, corner, netlist):
 
 def figures_of(cell, jobs, results):
     by_name = {job.name: results[(cell.name, job.name)] for job in jobs if job.cell == cell.name}
+    if isinstance(cell, cells.Sequential):
+        figures = {"clock": by_name[f"{cell.clock}_{cell.output}"], "passive": by_name[f"{cell.data}_passive"],
+                   "setup": {edge: by_name[f"setup_{edge}"] for edge in ("rise", "fall")},
+                   "hold": {edge: by_name[f"hold_{edge}"] for edge in ("rise", "fall")},
+                   "capacitance": by_name["capacitance"], "leakage": by_name["leakage"]}
+        if cell.kind == "latch":
+            figures["data_arc"] = by_name[f"{cell.data}_{cell.output}_0"]
+        return figures
     arcs = [by_name[job.name] for job in jobs if job.cell == cell.name][:len(cell.arcs)]
     return {"arcs": arcs,
             "passive": {pin: by_name[f"{pin}_passive"] for pin in cell.passive},
@@ -58,13 +68,13 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="build/lef/bosk.lef")
     parser.add_argument("--work", default="build/char")
-    parser.add_argument("--cells", nargs="*", default=list(cells.CELLS))
+    parser.add_argument("--cells", nargs="*", default=list(cells.ALL))
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS") or len(os.sched_getaffinity(0))))
     args = parser.parse_args(argv)
     try:
         corner = corner_of(args.limits, args.corner)
         lef = Path(args.lef).read_text()
-        chosen = [cells.CELLS[name] for name in args.cells]
+        chosen = [cells.ALL[name] for name in args.cells]
         jobs = [job for cell in chosen for job in jobs_of(cell, corner, Path(args.netlists) / f"{cell.name}.spice")]
         results = run_all(jobs, Path(args.work) / corner.name, args.jobs)
         written = [(cell, area_of(lef, cell.name), figures_of(cell, jobs, results)) for cell in chosen]
@@ -80,7 +90,8 @@ def main(argv=None):
     report = {cell.name: {"capacitance_pf": {pin: [dict(c, rise=rounded(c["rise"] * 1e12), fall=rounded(c["fall"] * 1e12))
                                                    for c in caps]
                                              for pin, caps in figures["capacitance"].items()},
-                          "leakage_pw": [[liberty.when_of(s), rounded(w * 1e12)] for s, w in figures["leakage"]]}
+                          "leakage_pw": [[cell.when(*s) if isinstance(cell, cells.Sequential) else liberty.when_of(s),
+                                          rounded(w * 1e12)] for s, w in figures["leakage"]]}
               for cell, area, figures in written}
     out.with_suffix(".json").write_text(json.dumps(report, indent=1) + "\n")
     print(f"char: wrote {out} ({len(jobs)} decks)")

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 from itertools import product
+from typing import Callable
 
 
 @dataclass(frozen=True)
@@ -89,4 +90,63 @@ MUX2_X1 = Cell(
              "S": ({"A0": 0, "A1": 0}, {"A0": 1, "A1": 1})},
 )
 
+
+
+@dataclass(frozen=True)
+class Sequential:
+    """A latch or a flip-flop with one data input, one clock input and Q. The clock's rising edge drives Q (a latch
+    opens, a flip-flop captures), and the constraints of D are taken against the capturing edge: the falling edge of
+    a latch's enable, the rising edge of a flip-flop's clock. storage gives the levels of the inner storage nodes
+    for input levels and a stored value, for the .ic lines that load a state."""
+
+    name: str
+    kind: str  # latch or flip_flop
+    data: str
+    clock: str
+    output: str
+    storage: Callable  # (levels, stored) -> {node: 0 or 1}
+
+    @property
+    def inputs(self):
+        return (self.data, self.clock)
+
+    @property
+    def capturing(self):
+        return "fall" if self.kind == "latch" else "rise"
+
+    def legal(self, levels, stored):
+        """A transparent latch stores what D gives."""
+        return not (self.kind == "latch" and levels[self.clock] and stored != levels[self.data])
+
+    def states(self):
+        """Every legal (input levels, stored value), the data input changing fastest, then the clock, then Q."""
+        out = []
+        for stored, clock, data in product((0, 1), repeat=3):
+            levels = {self.data: data, self.clock: clock}
+            if self.legal(levels, stored):
+                out.append((levels, stored))
+        return out
+
+    def when(self, levels, stored):
+        return "&".join(("" if level else "!") + pin for pin, level in
+                        [(self.clock, levels[self.clock]), (self.data, levels[self.data]), (self.output, stored)])
+
+
+def latch_storage(levels, stored):
+    value = levels["D"] if levels["GATE"] else stored
+    return {"m": 1 - value, "mb": value}
+
+
+def flip_flop_storage(levels, stored):
+    master = stored if levels["CLK"] else levels["D"]
+    return {"ma": 1 - master, "mb": master, "sa": stored, "sb": 1 - stored}
+
+
+DLAT_C2MOS_X1 = Sequential(name="DLAT_C2MOS_X1", kind="latch", data="D", clock="GATE", output="Q",
+                           storage=latch_storage)
+DFF_TGMS_X1 = Sequential(name="DFF_TGMS_X1", kind="flip_flop", data="D", clock="CLK", output="Q",
+                         storage=flip_flop_storage)
+
 CELLS = {cell.name: cell for cell in (TINV_X1, MUX2_X1, EBUF_X8)}
+SEQUENTIAL = {cell.name: cell for cell in (DLAT_C2MOS_X1, DFF_TGMS_X1)}
+ALL = {**CELLS, **SEQUENTIAL}

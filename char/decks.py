@@ -91,8 +91,8 @@ class Deck:
 
     def text(self, points, plan):
         """The whole deck: for each point (a dict of parameter values), alterparam and reset, then a transient to
-        plan(point)["stop"] or, where plan gives no stop, an operating point, then the measures and one line that
-        names every measured value."""
+        plan(point)["stop"], at its "largest_step" where it gives one, or where plan gives no stop an operating point,
+        then the measures and one line that names every measured value."""
         control = [".control", "set num_threads=1"]
         for index, point in enumerate(points):
             times = plan(point)
@@ -100,7 +100,8 @@ class Deck:
                 control.append(f"alterparam {name} = {value:.6g}")
             control.append("reset")
             if "stop" in times:
-                control.append(f"tran {EDGE_S / 4:.4g} {times['stop']:.6g} 0 {LARGEST_STEP_S:.4g}")
+                largest = times.get("largest_step", LARGEST_STEP_S)
+                control.append(f"tran {EDGE_S / 4:.4g} {times['stop']:.6g} 0 {largest:.4g}")
             else:
                 control.append("op")
             control += [m.format(**{k: f"{v:.6g}" for k, v in times.items()}) for m in self.measures]

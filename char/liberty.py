@@ -1,6 +1,8 @@
 """Liberty text of the characterised cells, in the kit's units, thresholds and table templates."""
 
 from .decks import LOADS_PF, SLEWS_NS
+from .sequential import CONSTRAINT_SLEWS_NS
+from .sweep import LATCH
 
 PROCESS_WORDS = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
@@ -21,6 +23,7 @@ def index(values):
 
 INDEX_1 = index(SLEWS_NS)
 INDEX_2 = index(LOADS_PF)
+INDEX_CONSTRAINT = index(CONSTRAINT_SLEWS_NS)
 
 
 def header(corner):
@@ -78,13 +81,27 @@ def header(corner):
     variable_1 : input_transition_time;
     index_1 ("{INDEX_1}");
   }}
+  lu_table_template (CONSTRAINT_4x4) {{
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("{INDEX_CONSTRAINT}");
+    index_2 ("{INDEX_CONSTRAINT}");
+  }}
 """
 
 
 def table(group, template, values, indent):
     """A 7 x 7 table from 49 values in slew-major order, or a table of one row over the transitions from 7."""
     pad = " " * indent
-    if len(values) == len(SLEWS_NS) * len(LOADS_PF):
+    first, second = INDEX_1, INDEX_2
+    if template.startswith("CONSTRAINT"):
+        size = len(CONSTRAINT_SLEWS_NS)
+        if len(values) != size * size:
+            raise ValueError(f"{group}: {len(values)} values do not fit a {size} x {size} table")
+        width = size
+        first = second = INDEX_CONSTRAINT
+        rows = [", ".join(number(v) for v in values[r * width:(r + 1) * width]) for r in range(size)]
+    elif len(values) == len(SLEWS_NS) * len(LOADS_PF):
         width = len(LOADS_PF)
         rows = [", ".join(number(v) for v in values[r * width:(r + 1) * width]) for r in range(len(SLEWS_NS))]
     elif len(values) == len(SLEWS_NS):
@@ -92,9 +109,9 @@ def table(group, template, values, indent):
         rows = [", ".join(number(v) for v in values)]
     else:
         raise ValueError(f"{group}: {len(values)} values fit neither a {len(SLEWS_NS)} x {len(LOADS_PF)} table nor one row")
-    lines = [f"{pad}{group} ({template}) {{", f'{pad}  index_1 ("{INDEX_1}");']
+    lines = [f"{pad}{group} ({template}) {{", f'{pad}  index_1 ("{first}");']
     if width > 1:
-        lines.append(f'{pad}  index_2 ("{INDEX_2}");')
+        lines.append(f'{pad}  index_2 ("{second}");')
     lines.append(f"{pad}  values ( \\")
     lines += [f'{pad}    "{row}"' + (", \\" if r < len(rows) - 1 else " \\") for r, row in enumerate(rows)]
     lines += [f"{pad}  );", f"{pad}}}"]
@@ -165,6 +182,73 @@ def cell_text(cell, area, figures):
     return "\n".join(lines)
 
 
+def pin_capacitance(pin, capacitances):
+    rise = max(c["rise"] for c in capacitances) * 1e12
+    fall = max(c["fall"] for c in capacitances) * 1e12
+    return [f"      capacitance : {number(max(rise, fall))};", f"      rise_capacitance : {number(rise)};",
+            f"      fall_capacitance : {number(fall)};"]
+
+
+def passive_power(tables):
+    lines = ["      internal_power () {"]
+    for edge in ("rise", "fall"):
+        lines.append(table(f"{edge}_power", "passive_POWER_7x1ds1", [e * 1e12 for e in tables[edge]], 8))
+    return lines + ["      }"]
+
+
+def constraint_group(cell, timing_type, tables):
+    """tables: {"rise": [[s] * 4] * 4 by data transition then clock transition, "fall": ...}"""
+    lines = ["      timing () {", f'        related_pin : "{cell.clock}";', f"        timing_type : {timing_type};"]
+    for edge in ("rise", "fall"):
+        values = [v * 1e9 for row in tables[edge] for v in row]
+        lines.append(table(f"{edge}_constraint", "CONSTRAINT_4x4", values, 8))
+    return lines + ["      }"]
+
+
+def sequential_text(cell, area, figures):
+    """figures: "clock" {"arc": {"rise", "fall"}, "passive": {"rise", "fall"}}, "data_arc" (a latch's D to Q),
+    "setup" and "hold" {"rise", "fall"}, "passive" {"rise", "fall"} of D, "capacitance", "leakage"."""
+    leakage = figures["leakage"]
+    edge = "falling" if cell.capturing == "fall" else "rising"
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)};",
+             f"    cell_leakage_power : {number(max(w for s, w in leakage) * 1e12)};"]
+    for (levels, stored), watts in leakage:
+        lines += ["    leakage_power () {", f"      value : {number(watts * 1e12)};",
+                  f'      when : "{cell.when(levels, stored)}";', "    }"]
+    if cell.kind == LATCH:
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{cell.clock}";', f'      data_in : "{cell.data}";', "    }"]
+    else:
+        lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{cell.clock}";', f'      next_state : "{cell.data}";', "    }"]
+    lines += [f"    pin ({cell.data}) {{", "      direction : input;", "      max_transition : 2.5074;"]
+    lines += pin_capacitance(cell.data, figures["capacitance"][cell.data])
+    lines += constraint_group(cell, f"setup_{edge}", figures["setup"])
+    lines += constraint_group(cell, f"hold_{edge}", figures["hold"])
+    lines += passive_power(figures["passive"]) + ["    }"]
+    lines += [f"    pin ({cell.clock}) {{", "      direction : input;", "      clock : true;", "      max_transition : 2.5074;"]
+    lines += pin_capacitance(cell.clock, figures["capacitance"][cell.clock])
+    lines += passive_power(figures["clock"]["passive"]) + ["    }"]
+    lines += [f"    pin ({cell.output}) {{", "      direction : output;", '      function : "IQ";',
+              "      max_capacitance : 0.3;"]
+    arcs = [(cell.clock, "non_unate", "rising_edge", figures["clock"]["arc"])]
+    if cell.kind == LATCH:
+        arcs.append((cell.data, "positive_unate", "combinational", figures["data_arc"]))
+    for related, sense, kind, arc in arcs:
+        lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_sense : {sense};",
+                  f"        timing_type : {kind};"]
+        for out in ("rise", "fall"):
+            lines.append(table(f"cell_{out}", "TIMING_DELAY_7x7ds1", [d * 1e9 for d, s, e in arc[out]], 8))
+            lines.append(table(f"{out}_transition", "TIMING_DELAY_7x7ds1", [s * 1e9 for d, s, e in arc[out]], 8))
+        lines.append("      }")
+    for related, sense, kind, arc in arcs:
+        lines += ["      internal_power () {", f'        related_pin : "{related}";']
+        for out in ("rise", "fall"):
+            lines.append(table(f"{out}_power", "POWER_7x7ds1", [e * 1e12 for d, s, e in arc[out]], 8))
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return "\n".join(lines)
+
+
 def library_text(corner, cells):
-    """cells: [(Cell, area, figures)]"""
-    return header(corner) + "\n".join(cell_text(*c) for c in cells) + "\n}\n"
+    """cells: [(Cell or Sequential, area, figures)]"""
+    texts = [sequential_text(*c) if hasattr(c[0], "storage") else cell_text(*c) for c in cells]
+    return header(corner) + "\n".join(texts) + "\n}\n"

@@ -19,8 +19,28 @@ class Job:
 
     @property
     def transients(self):
-        """Transient analyses that the deck runs: one for each point, none for an operating point."""
-        return self.text.count("\ntran ")
+        """Transient analyses that the deck's control script runs, each tran line counted as often as the repeat
+        blocks around it run it. An if block is counted as if it always ran."""
+        count = 0
+        blocks = []
+        for line in self.text.splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if words[0] == "repeat":
+                blocks.append(int(words[1]))
+            elif words[0] in ("if", "while", "foreach", "dowhile"):
+                if words[0] != "if":
+                    raise ValueError(f"{self.cell} {self.name}: a {words[0]} loop has no fixed count")
+                blocks.append(1)
+            elif words[0] == "end":
+                blocks.pop()
+            elif words[0] == "tran":
+                times = 1
+                for repeat in blocks:
+                    times *= repeat
+                count += times
+        return count
 
 
 TABLE_POINTS = [{"slew": s * 1e-9, "load": c * 1e-12} for s in SLEWS_NS for c in LOADS_PF]
