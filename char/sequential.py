@@ -65,7 +65,7 @@ def ic_lines(cell, k, levels, stored, vdd):
 def constraint(cell: Sequential, corner, netlist, ports, which, edge):
     """A setup or hold search of one data edge over the constraint grid. The data input leaves its old level at
     the offset from the capturing clock edge. Setup passes where Q takes the new level within the growth limit,
-    hold where Q, which holds the old level, stays within the disturbance limit of it."""
+    hold where Q keeps the old level, which the clock edge captured, within the disturbance limit."""
     vdd = corner.vdd
     half = vdd / 2
     old, new = (0, 1) if edge == "rise" else (1, 0)
@@ -81,10 +81,17 @@ def constraint(cell: Sequential, corner, netlist, ports, which, edge):
              f"cload_0 {out} 0 {{load}}")
     deck.add(instance(0, cell.name, ports, {"VDD": "vdd_0", "VSS": "vss_0", cell.data: data, cell.clock: clock,
                                              cell.output: out}))
-    deck.add(ic_lines(cell, 0, {cell.data: old, cell.clock: idle}, old, vdd))
+    # A flip-flop's hold is searched with Q storing the other value, so that Q must move to the captured one
+    changes = which == "hold" and cell.kind != LATCH
+    deck.add(ic_lines(cell, 0, {cell.data: old, cell.clock: idle}, new if changes else old, vdd))
 
+    # Q within the disturbance of the captured level, which is D's old level for hold. A flip-flop's Q is judged
+    # from the time at which it has come that near in a run without the return of D, lengthened by the growth
+    # that setup allows.
+    near = DISTURBANCE * vdd if old == 0 else (1 - DISTURBANCE) * vdd
     control = [".control", "set num_threads=1"]
-    for name in ("good", "bad", "mid", "x", "off", "a", "b", "tclk", "stop", "reference", "okgood", "okbad", "pass"):
+    for name in ("good", "bad", "mid", "x", "off", "a", "b", "tclk", "stop", "reference", "okgood", "okbad", "pass",
+                 "settled"):
         control.append(f"let {name} = 0")
 
     def evaluate(variable, times, judge=True):
@@ -95,6 +102,7 @@ def constraint(cell: Sequential, corner, netlist, ports, which, edge):
         lines = [f"let off = {sign}{variable}", f"let a = off + {dh:.6g}", f"if a < {ch:.6g}", f"let a = {ch:.6g}", "end",
                  f"let tclk = {START_S:.6g} + a", f"let b = {dh:.6g} - off", f"if b < {ch:.6g}", f"let b = {ch:.6g}",
                  "end", f"let stop = tclk + b + {settle:.6g}",
+                 f"let settled = tclk + {1 + GROWTH:.6g}*reference",
                  "alterparam offset = $&off", "alterparam tclk = $&tclk", "reset",
                  f"tran {EDGE_S / 4:.4g} $&stop 0 {LARGEST_STEP_S:.4g}"]
         if not judge:
@@ -106,9 +114,9 @@ def constraint(cell: Sequential, corner, netlist, ports, which, edge):
                       f"let pass = qat {'gt' if new else 'lt'} {half:.6g}"]
         else:
             extreme = "max" if old == 0 else "min"
-            limit = DISTURBANCE * vdd if old == 0 else (1 - DISTURBANCE) * vdd
-            lines += [f"meas tran qx {extreme} v({out}) from={START_S:.6g} to=$&stop",
-                      f"let pass = qx {'lt' if old == 0 else 'gt'} {limit:.6g}"]
+            window = "$&settled" if changes else f"{START_S:.6g}"
+            lines += [f"meas tran qx {extreme} v({out}) from={window} to=$&stop",
+                      f"let pass = qx {'lt' if old == 0 else 'gt'} {near:.6g}"]
         return lines + ["destroy all"]
 
     points = constraint_points()
@@ -119,6 +127,10 @@ def constraint(cell: Sequential, corner, netlist, ports, which, edge):
         settle = SETTLE_S + SETTLE_OHM * SEARCH_LOAD_PF * 1e-12
         times = (dh, ch, settle)
         control += [f"alterparam dslew = {data_slew * 1e-9:.6g}", f"alterparam cslew = {clock_slew * 1e-9:.6g}"]
+        if changes:
+            control += [f"let x = {dh + ch + REFERENCE_MARGIN_S:.6g}"] + evaluate("x", times, judge=False)
+            control += [f"meas tran treach when v({out})={near:.6g} cross=1",
+                        f"let reference = treach - tclk", "destroy all"]
         if which == "setup":
             reference = dh + ch + REFERENCE_MARGIN_S
             start = f"v({data}) val={half:.6g} cross=1" if cell.kind == LATCH else f"v({clock}) val={half:.6g} cross=1"

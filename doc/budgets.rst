@@ -180,6 +180,10 @@ purpose.
      - 113
    * - MUX2_X1
      - 218
+   * - DLAT_C2MOS_X1
+     - 779
+   * - DFF_TGMS_X1
+     - 762
    * - EBUF_X8
      - 113
 

@@ -447,7 +447,7 @@ def transients(cell, corner_name):
     """Transients of a cell's decks. The count does not depend on the devices, so the cell's hand-written CDL
     stands in for its extracted netlist."""
     cdl = ROOT / "cells" / cell / f"{cell}.cdl"
-    return sum(job.transients for job in char_main.jobs_of(cells.CELLS[cell], corner(corner_name), cdl))
+    return sum(job.transients for job in char_main.jobs_of(cells.ALL[cell], corner(corner_name), cdl))
 
 
 def over_budget(counts):
@@ -462,12 +462,12 @@ def over_budget(counts):
 
 
 def test_every_characterised_cell_has_a_budget():
-    assert sorted(TRANSIENT_BUDGETS) == sorted(cells.CELLS)
+    assert sorted(TRANSIENT_BUDGETS) == sorted(cells.ALL)
 
 
 @pytest.mark.parametrize("name", CORNERS)
 def test_transients_within_budget(name):
-    counts = {cell: transients(cell, name) for cell in cells.CELLS}
+    counts = {cell: transients(cell, name) for cell in cells.ALL}
     print(f"{name} transients: " + ", ".join(f"{cell} {count}" for cell, count in counts.items()))
     assert all(count > 0 for count in counts.values()), counts
     assert over_budget(counts) == []
