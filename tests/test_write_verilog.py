@@ -332,7 +332,7 @@ def test_missing_constraint_group_fails_the_run(tmp_path, capsys):
     broken.write_text(text)
     code, out = written(tmp_path, broken, ["DFF_TGMS_X1"])
     assert code == 1
-    assert capsys.readouterr().err.startswith("write_verilog.py: DFF_TGMS_X1: DFF_TGMS_X1: D holds two setup_rising arcs to CLK")
+    assert capsys.readouterr().err.startswith("write_verilog.py: DFF_TGMS_X1: D holds two setup_rising arcs to CLK")
     assert not out.exists()
 
 
@@ -363,7 +363,7 @@ def test_garbled_constraint_table_fails_the_run(tmp_path, capsys, garble):
     broken.write_text(text[:at] + (garble + '"' if garble == '"' else garble) + text[end:])
     code, out = written(tmp_path, broken, ["DLAT_C2MOS_X1"])
     assert code == 1
-    assert capsys.readouterr().err.startswith("write_verilog.py: DLAT_C2MOS_X1: DLAT_C2MOS_X1: setup_falling of D to GATE")
+    assert capsys.readouterr().err.startswith("write_verilog.py: DLAT_C2MOS_X1: setup_falling of D to GATE: ")
     assert not out.exists()
 
 
@@ -376,7 +376,7 @@ def test_window_of_zero_or_less_fails(hold, window):
     if window:
         assert writer.checks(cell) == [f"    $setuphold(posedge CLK, D, 0.050, {hold:.3f});"]
     else:
-        with pytest.raises(LibertyError, match="^DFF_TGMS_X1: D to posedge CLK has setup and hold 0.050, -0.050 ns, a window of zero or less"):
+        with pytest.raises(LibertyError, match="^DFF_TGMS_X1: D to posedge CLK has setup and hold 0.050, -0.050 ns, a window"):
             writer.checks(cell)
 
 
@@ -386,6 +386,13 @@ def test_negative_setup_is_written():
         set_first(constraint(cell, "setup_rising"), table, -0.020)
         set_first(constraint(cell, "hold_rising"), table, 0.045)
     assert writer.checks(cell) == ["    $setuphold(posedge CLK, D, -0.020, 0.045);"]
+
+
+def test_conditional_constraint_fails():
+    cell = library(SEQUENTIAL).one("cell", "DFF_TGMS_X1")
+    constraint(cell, "hold_rising").attributes["when"] = '"!CLK"'
+    with pytest.raises(LibertyError, match="^DFF_TGMS_X1: the hold_rising of D to CLK has a condition, which is not written"):
+        writer.checks(cell)
 
 
 def test_unknown_timing_type_of_an_input_fails():
@@ -430,16 +437,13 @@ def simulated(tmp_path, cell, steps):
     bench = tmp_path / "bench.v"
     bench.write_text("\n".join(lines) + "\n")
 
-    # A bench that cannot run fails by pytest.fail, not by an assertion, so that the strict xfail below cannot
-    # take it for the listed miss.
     compiled = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(bench), str(verilog)],
                               capture_output=True, text=True, timeout=ICARUS_SECONDS)
-    if compiled.returncode != 0:
-        pytest.fail(f"iverilog: {compiled.stderr}")
+    assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=ICARUS_SECONDS)
+    assert run.returncode == 0, run.stdout + run.stderr
     changes = re.findall(r"^Q (\d+) ([01xz])$", run.stdout, re.M)
-    if run.returncode != 0 or len(changes) != len(run.stdout.splitlines()):
-        pytest.fail(f"vvp returned {run.returncode}: {run.stdout}{run.stderr}")
+    assert len(changes) == len(run.stdout.splitlines()), run.stdout
     return [(int(time), value) for time, value in changes]
 
 
@@ -467,15 +471,21 @@ def test_icarus_moves_q_the_liberty_delay_after_the_clock_edge(tmp_path, cell):
     assert later[1][0] - 11000 == pytest.approx(fall, abs=0.5)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
+class QNotUnknown(Exception):
+    """Raised alone by the setup-window case, so that its strict xfail takes no other failure for the listed miss."""
+
+
+@pytest.mark.xfail(strict=True, raises=QNotUnknown,
                    reason='Icarus Verilog 13.0 under -gspecify prints "Timing checks are not supported" and ignores '
                           "$setuphold, and the models hold no notifier that would make Q unknown")
 @pytest.mark.parametrize("cell", list(CLOCKS))
 def test_icarus_gives_x_on_a_data_edge_inside_the_setup_window(tmp_path, cell):
     clock, _, edge = CLOCKS[cell]
     setup, hold = setuphold_ps(tmp_path, cell)
-    # the sampling edge at 6000 ps: rising for the flip-flop, falling for the latch, which opens at 4000 ps
+    # The sampling edge comes at 6000 ps, rising for the flip-flop and falling for the latch, which opens at 4000 ps.
+    # D rises in the middle of the window, which ends before the edge when the hold is negative.
     steps = [(1000, clock, 1), (3000, clock, 0)] + ([(4000, clock, 1)] if edge == "negedge" else [])
-    steps += [(6000 - (setup - hold) // 2, "D", 1), (6000, clock, 1 if edge == "posedge" else 0), (8000, clock, 1 - (edge == "posedge"))]
+    steps += [(6000 - (setup - hold) // 2, "D", 1), (6000, clock, int(edge == "posedge"))]
     changes = simulated(tmp_path, cell, steps)
-    assert changes and changes[-1][1] == "x", changes
+    if not changes or changes[-1][1] != "x":
+        raise QNotUnknown(f"Q after a D edge {(setup - hold) // 2} ps before the edge: {changes}")

@@ -41,7 +41,8 @@ def stored(cell, output):
     data = group.attributes.get("next_state" if group.kind == "ff" else "data_in", "").strip('"')
     function = cell.one("pin", output).attributes.get("function", "").strip('"')
     if not re.fullmatch(r"!?\w+", data) or function not in group.args[:2]:
-        raise LibertyError(f"{cell.args[0]}: {output} = {function or 'nothing'} is not a stored value of data {data or 'nothing'}")
+        raise LibertyError(f"{cell.args[0]}: {output} = {function or 'nothing'} is not a stored value of data "
+                           f"{data or 'nothing'}")
     inverted = (data.startswith("!")) != (function == group.args[1])
     return data.lstrip("!"), "-" if inverted else "+"
 
@@ -95,6 +96,8 @@ def checks(cell):
             kind = timing.attributes.get("timing_type", "combinational")
             if kind not in CONSTRAINTS:
                 raise LibertyError(f"{cell.args[0]}: timing_type {kind} is not written")
+            if "when" in timing.attributes:
+                raise LibertyError(f"{cell.args[0]}: the {kind} of {data} to {related} has a condition, which is not written")
             check, edge = CONSTRAINTS[kind]
             try:
                 value = max(first_point(timing, "rise_constraint"), first_point(timing, "fall_constraint"))
@@ -114,7 +117,8 @@ def checks(cell):
         written = f"{setup / 1000:.3f}, {hold / 1000:.3f}"
         # A simulator takes a negative limit only when setup plus hold is positive, so a window of zero or less fails here.
         if setup + hold <= 0:
-            raise LibertyError(f"{cell.args[0]}: {data} to {edge} {related} has setup and hold {written} ns, a window of zero or less")
+            raise LibertyError(f"{cell.args[0]}: {data} to {edge} {related} has setup and hold {written} ns, "
+                               "a window of zero or less")
         lines.append(f"    $setuphold({edge} {related}, {data}, {written});")
     return lines
 
@@ -153,7 +157,8 @@ def main(argv=None):
             try:
                 lines, limits = delays(held[name]), checks(held[name])
             except (LibertyError, IndexError) as error:
-                raise LibertyError(f"{name}: {error}") from None
+                message = str(error)
+                raise LibertyError(message if message.startswith(f"{name}: ") else f"{name}: {message}") from None
             parts.append(with_specify(model, name, lines, limits))
     except (OSError, LibertyError, KeyError, IndexError) as error:
         print(f"write_verilog.py: {error}", file=sys.stderr)
