@@ -27,7 +27,7 @@ LIB_SLOW := build/lib/bosk_slow_1p08V_125C.lib
 CHAR_SOURCES := $(wildcard char/*.py) signoff/bosk.limits.toml build/lef/bosk.lef
 VERILOG := build/verilog/bosk.v
 
-.PHONY: all core cells lef libs verilog views signoff test test-router test-grid-full venv clean
+.PHONY: all core cells lef libs verilog views tdq-table signoff test test-router test-grid-full venv clean
 
 all: signoff
 
@@ -72,12 +72,23 @@ $(VERILOG): lib/bosk_typ_1p20V_25C.lib $(foreach c,$(CELLS),cells/$(c)/$(c).v) t
 	python3 tools/write_verilog.py --liberty lib/bosk_typ_1p20V_25C.lib --out $@ $(CELLS)
 
 # Copy the built views over the committed ones after a change that moves them
-views: lef libs verilog
+views: lef libs verilog tdq-table
 	cp build/lef/bosk.lef lef/bosk.lef
 	cp build/lef/bosk_sites.lef lef/bosk_sites.lef
 	mkdir -p lib verilog
 	cp $(LIB_TYP) $(LIB_SLOW) $(LIB_TYP:.lib=.json) $(LIB_SLOW:.lib=.json) lib/
 	cp $(VERILOG) verilog/bosk.v
+
+# The typical tD-Q sweep of the tdq bench, for the datasheets. signoff sim exits non-zero while rows of cells that
+# are not built yet stand unmeasured, so the run is judged by the table, which the post script writes only from a
+# complete sweep.
+TDQ_RUN := build/tdq/spec/tdq/tt
+tdq-table: lef
+	rm -rf build/tdq
+	-signoff sim signoff/bosk.toml tdq --corner tt -j 2 --out build/tdq
+	@test -f $(TDQ_RUN)/tdq.csv || { echo "the tdq bench wrote no table; see $(TDQ_RUN)/post.log"; exit 1; }
+	{ echo "# written by make views: signoff sim signoff/bosk.toml tdq --corner tt, with the table of benches/tdq/tdq.py"; \
+		cat $(TDQ_RUN)/tdq.csv; } > lib/tdq_typ_1p20V_25C.csv
 
 signoff: cells lef libs verilog
 	signoff run signoff/bosk.toml

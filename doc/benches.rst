@@ -3,8 +3,9 @@ Specification benches
 
 The specification rows race, tdq and leakage are judged by benches of our own
 that ``signoff`` runs on the extracted netlists at the typical and slow
-corners. The race bench is built in ``benches/race/``. The tdq and leakage
-benches are not built yet, and each stands in ``signoff/pending``. This page
+corners. The race and tdq benches are built in ``benches/race/`` and
+``benches/tdq/``. The leakage bench is not built yet, and stands in
+``signoff/pending``. This page
 sets the rules that each bench follows. The second review of the plan found a
 gap in each of them, and the study behind each rule is in the document
 "Second review study".
@@ -65,14 +66,123 @@ edges or with a tail shorter than the falling edge stop the script as well.
 tD-Q
 ----
 
-The bench sweeps the D-to-clock offset of each latch and flip-flop and of its
-nearest kit cell, and records clock-to-Q at each offset. tD-Q is the offset
-plus clock-to-Q, and offsets where Q fails are the failure region.
+The bench sweeps the offset of the D edge against the clock edge for our latch
+and flip-flop and for their nearest kit cells, and records clock-to-Q at each
+offset. tD-Q is the offset plus clock-to-Q, the figure that the class notes
+*Latches and Flip-Flops* ask to minimise (sections "Timing Tradeoff between
+tclock-Q and tSU" and "Project Characterization"). Rising and falling data are
+separate copies of each cell and are judged separately.
 
-Rising and falling data are swept and judged separately. For each data edge
-the minimum is taken over the offset only, and is divided by the kit cell's
-minimum for the same edge, transition and load. ``tdq.CELL_pct`` is the larger
-of the two ratios, so the slower edge decides.
+The deck ``benches/tdq/tdq.sp`` holds a rising-data and a falling-data copy of
+each of the four cells below, eight instances in one transient. Every Q is
+loaded with 23.4 fF, and every source is a straight ramp of 31 ps from rail to
+rail, which is 18.6 ps from 20% to 80%.
+
+.. list-table:: Cells of the tdq bench
+   :header-rows: 1
+
+   * - cell
+     - clock pin and edge measured
+     - compared with
+   * - DLAT_C2MOS_X1
+     - GATE falling, the closing edge
+     - sg13g2_dlhq_1
+   * - DFF_TGMS_X1
+     - CLK rising
+     - sg13g2_dfrbp_1, RESET_B tied high
+   * - sg13g2_dlhq_1
+     - GATE falling
+     -
+   * - sg13g2_dfrbp_1
+     - CLK rising
+     -
+
+A CLK pulse at 0.05 ns loads the old value into the flip-flops, and GATE holds
+the latches transparent from the start, so that they follow the old value. The
+measured clock edges of both kinds cross 50% of VDD at 1.2 ns, and D crosses
+50% the offset before. At ss the load pulse takes 0.5 ns to settle Q, which
+sets the earliest D edge. For each offset the deck runs the transient to
+2.2 ns, 1 ns past the clock edge, and appends the waveforms of the clocks, the
+data and the eight Q from 0.6 ns to ``tdq.data`` with ``wrdata``. No measure
+runs in the deck, so no failed measure can void a run, and the deck ends the
+file with the count of offsets written.
+
+.. list-table:: Offsets of the sweep
+   :header-rows: 1
+
+   * - offsets
+     - step
+   * - 500, 400 and 350 ps
+     -
+   * - 300 ps to 170 ps
+     - 10 ps
+   * - 160 ps to 20 ps
+     - 5 ps
+
+At 500 ps every latch is transparent and holds the new value before GATE
+falls, and every flip-flop is on its flat clock-to-Q, at tt and ss. The 5 ps
+steps cover the knees of all four cells at tt and of DFF_TGMS_X1 at ss, and
+every copy fails at 20 ps at both corners. We ran the sweep once in 1 ps steps
+from 320 ps down to 0 ps at tt and ss, with the clock edge then at 1 ns. The
+minima that this list finds lie within 0.08% of those, and the setups of our
+cells within 0.25 ps.
+
+The post script ``benches/tdq/tdq.py`` reads the waveforms of each offset. It
+measures the offset from D's 50% crossing to the clock's, and clock-to-Q from
+the clock's 50% crossing to Q's last 50% crossing towards the new value, so a
+latch's clock-to-Q is negative while it is transparent. Q fails at an offset
+where it is not within 10% of VDD of the new value at the end of the run. The
+minimum tD-Q, the failure region and the setup are taken by the functions of
+``char/sweep.py``, which ``char/`` applies as well, so both follow one
+definition. A flip-flop's setup is the offset at which clock-to-Q has grown by
+10% over its value at 500 ps, a latch's the offset at which tD-Q has grown by
+10% over its value at 500 ps, where the latch is transparent. The figures in
+ps are rounded to 0.01 ps.
+
+.. list-table:: Figures of the tdq bench, for CELL of DLAT_C2MOS_X1 and DFF_TGMS_X1
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``tdq.CELL_rise_ps``, ``tdq.CELL_fall_ps``
+     - minimum tD-Q over the offsets at which Q captures, for rising and
+       for falling data
+   * - ``tdq.CELL_kit_rise_ps``, ``tdq.CELL_kit_fall_ps``
+     - the same of the kit cell
+   * - ``tdq.CELL_pct``
+     - 100 times the larger of the two ratios of our minimum to the kit
+       cell's, one for each data edge, rounded up to 0.01, so that the slower
+       edge decides
+   * - ``tdq.CELL_setup_rise_ps``, ``tdq.CELL_setup_fall_ps``
+     - setup at this transition and load, for the cross-check with the
+       Liberty
+   * - ``tdq.CELL_fail_rise_ps``, ``tdq.CELL_fail_fall_ps``
+     - the longest offset at which Q fails; Q fails at every shorter offset
+       of the sweep
+   * - ``tdq.CELL_kit_fail_rise_ps``, ``tdq.CELL_kit_fail_fall_ps``
+     - the same of the kit cell
+
+The script prints no figure and exits non-zero when the sweep cannot give a
+minimum for every copy. A missing or unreadable sweep file, a file that does
+not end with the count of its offsets or holds another number of them, a
+missing column, a value that is not a finite number, a time axis that does not
+increase and a supply that moves stop it. So do an offset measured more than
+0.05 ps from the one that the deck names, a D that does not make one edge, a Q
+that does not hold the old value where the D edge starts, and a flip-flop's Q
+that leaves the old value before the clock edge. Each copy must capture at the
+longest offset and fail at the shortest, and every offset at which it captures
+must be longer than every offset at which it fails, so a copy that never
+captures, never fails or captures again below a failure stops the script too.
+
+At the typical corner the script also writes the sweep as ``tdq.csv`` beside
+``tdq.data``, one row for each copy and offset with the columns cell,
+data_edge, offset_ps, clock_to_q_ps (empty where Q fails) and captured (1 or
+0). ``make views`` runs ``signoff sim signoff/bosk.toml tdq --corner tt``
+through its target ``tdq-table`` and copies that table to
+``lib/tdq_typ_1p20V_25C.csv`` for the datasheet's tD-Q plot, with a first line
+that names the command. ``tests/test_tdq_bench.py`` runs the bench at tt and
+fails where the committed table and the fresh run differ by more than 1% in
+clock-to-Q at any offset, or in whether Q captures.
 
 Leakage
 -------
