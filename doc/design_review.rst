@@ -364,6 +364,39 @@ built.
      - Severity
      - Fix
      - Covered by
+   * - R17
+     - Setup was the offset at which clock-to-Q grows by 10% over its
+       value at a long offset. A transparent latch passes D before its
+       closing edge, so its clock-to-Q is negative and falls with the
+       offset. On the extracted DLAT_C2MOS_X1 at tt, clock-to-Q ran from
+       -1818 ps at 2 ns to 219 ps at 0.13 ns while tD-Q stayed at 181.8 ps
+       until 0.2 ns, so the rule put setup near 1.8 ns against a real
+       0.155 ns, and ``arcs`` would find the latch undisturbed 30% short
+       of it.
+     - not graded
+     - A latch's setup is the offset at which tD-Q has grown by 10% over
+       its transparent value, or at which Q fails. Hold is taken from Q's
+       disturbance after the closing edge.
+     - ``char/sweep.py``, which char and the tdq bench share, and its test
+       ``test_latch_setup_from_td_q_where_q_changes_before_the_edge`` in
+       ``tests/test_sweep.py``, a latch sweep whose Q changes before the
+       edge. The latch's setup search in ``char/sequential.py`` judges tD-Q
+       from D's edge (``test_latch_setup_starts_from_data_and_flip_flop_from_clock``),
+       and ``arcs`` passes for DLAT_C2MOS_X1 at tt and ss.
+   * - R18
+     - The Verilog test asked Icarus Verilog to give x on a setup
+       violation. Icarus 13.0 under ``-gspecify`` prints "Timing checks
+       are not supported", and a D edge 0.05 ns inside a 0.1 ns setup gave
+       Q = 0, so the test could never pass. Path delays do work.
+     - not graded
+     - Path delays are compared under ``-gspecify``, the limits of each
+       ``$setuphold`` are read from the written file and compared with the
+       Liberty, and the x case stays as a listed miss naming the warning.
+     - ``tests/test_write_verilog.py``: the edge delays simulated under
+       Icarus, the limits read back against the Liberty, and the x case on
+       a D edge inside the setup window as a strict xfail. The hand-written
+       models have no notifier, so even a simulator that runs timing checks
+       would only print the violation.
    * - R20
      - Characterisation of 20 cells at two corners, counted with 16
        constraint points, two data edges, setup and hold on 12 constrained
@@ -387,4 +420,7 @@ built.
        ``benches/study/char_step_check.py``. The step check and the
        projection miss their bounds and stand in ``signoff/pending`` as
        ``plan:char:step_check`` and ``plan:budget:char_projection``. The
-       sequential searches come with the next issue.
+       sequential searches of ``char/sequential.py`` load the stored value
+       with ``.ic`` and take a fixed count of bisection steps from a bracket
+       around the neighbouring grid point's result, and their transients
+       are counted by the same budget test.

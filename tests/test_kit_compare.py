@@ -56,7 +56,7 @@ def test_data_delay_is_the_mean_of_rise_and_fall():
 
 @pytest.mark.parametrize("arcs", [0, 2])
 def test_data_arc_missing_or_doubled_fails(arcs):
-    with pytest.raises(LibertyError, match=f"{arcs} combinational arcs"):
+    with pytest.raises(LibertyError, match=f"{arcs} combinational or rising_edge arcs"):
         kit_compare.data_delay(library([1.0], arcs=arcs), "A", "Z")
 
 
@@ -64,7 +64,7 @@ def test_table_of_the_committed_liberty():
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "kit_compare.py")], capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     rows = [line for line in result.stdout.splitlines() if line.startswith("| ") and "_X" in line]
-    assert [row.split("|")[1].strip() for row in rows] == ["TINV_X1", "MUX2_X1", "EBUF_X8"]
+    assert [row.split("|")[1].strip() for row in rows] == ["TINV_X1", "MUX2_X1", "DLAT_C2MOS_X1", "DFF_TGMS_X1", "EBUF_X8"]
     readme = (ROOT / "README.md").read_text()
     for row in rows:
         cells = [c.strip() for c in row.split("|")[1:-1]]

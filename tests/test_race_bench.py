@@ -1,12 +1,17 @@
-"""The race bench's post script on synthetic waveforms, without ngspice."""
+"""The race bench's post script on synthetic waveforms, without ngspice, and its ramp against the Liberty."""
 
 import re
 import shutil
+import sys
 import tomllib
 
 import pytest
 
 from conftest import ROOT, load_module
+
+sys.path.insert(0, str(ROOT))
+
+from char.liberty_read import LibertyError, parse  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "race"
 
@@ -316,3 +321,57 @@ def test_header_without_time_fails(tmp_path, capsys):
     path = tmp_path / "race.data"
     path.write_text((CASES / "nominal.data").read_text().replace("time", "index", 1))
     assert "not a header" in failure([str(path)], capsys)
+
+
+# The race bench's ramp against the flip-flop's Liberty
+
+def largest_clock_index(text, cell, clock):
+    """The largest clock transition that the cell's Liberty tables name: index_1 of its edge arcs and index_2 of
+    its constraints against the clock."""
+    found = []
+    library = parse(text)
+    for pin in library.one("cell", cell).find("pin"):
+        for timing in pin.find("timing"):
+            if timing.attributes.get("related_pin", "").strip('"') != clock:
+                continue
+            kind = timing.attributes.get("timing_type", "")
+            which = "index_2" if kind.startswith(("setup", "hold")) else "index_1"
+            for table in timing.groups:
+                rows = table.complex.get(which)
+                if rows:
+                    found += [float(v) for v in rows[0][0].split(",")]
+    if not found:
+        raise LibertyError(f"{cell}: no table names a transition of {clock}")
+    return max(found)
+
+
+def deck_clock_transition_ns():
+    deck = (ROOT / "benches" / "race" / "race.sp").read_text()
+    return 0.6 * float(re.search(r"(?m)^\.param .*\bramp=([\d.]+)n\b", deck)[1])
+
+
+@pytest.mark.parametrize("name", ["bosk_typ_1p20V_25C.lib", "bosk_slow_1p08V_125C.lib"])
+def test_race_clock_is_no_faster_than_the_largest_clock_index(name):
+    # The bench's ramp is slower than the index on purpose (2.5080 ns against 2.5074 ns), so this is no equality.
+    largest = largest_clock_index((ROOT / "lib" / name).read_text(), "DFF_TGMS_X1", "CLK")
+    assert largest == pytest.approx(2.5074)
+    assert deck_clock_transition_ns() >= largest
+
+
+def liberty_with_clock_index(values):
+    return ("library (x) {\n cell (DFF_TGMS_X1) {\n  pin (Q) {\n   timing () {\n    related_pin : \"CLK\";\n"
+            "    timing_type : rising_edge;\n    cell_rise (t) {\n"
+            f"     index_1 (\"{values}\");\n     index_2 (\"0.001\");\n     values (\"1\");\n    }}\n   }}\n  }}\n }}\n}}\n")
+
+
+def test_clock_index_just_past_the_bench_ramp_is_caught():
+    ramp = deck_clock_transition_ns()
+    assert largest_clock_index(liberty_with_clock_index(f"0.0186, {ramp - 1e-4:.4f}"), "DFF_TGMS_X1", "CLK") <= ramp
+    assert largest_clock_index(liberty_with_clock_index(f"{ramp + 1e-4:.4f}, 0.0186"), "DFF_TGMS_X1", "CLK") > ramp
+
+
+def test_clock_index_of_a_missing_cell_or_table_fails():
+    with pytest.raises(LibertyError):
+        largest_clock_index(liberty_with_clock_index("0.0186"), "nocell", "CLK")
+    with pytest.raises(LibertyError, match="no table"):
+        largest_clock_index(liberty_with_clock_index("0.0186"), "DFF_TGMS_X1", "GATE")

@@ -1,5 +1,6 @@
-"""Prints the README's comparison of each characterised cell with its kit cell at tt: the data delay at one table
-point and the worst leakage state, both read from the two typical Liberty files."""
+"""Prints the README's comparison of each characterised cell with its kit cell at tt: the delay from the data input,
+or from the clock of a latch or flip-flop, at one table point and the worst leakage state, both read from the two
+typical Liberty files."""
 
 import argparse
 import os
@@ -11,9 +12,11 @@ sys.path.insert(0, str(ROOT))
 
 from char.liberty_read import LibertyError, parse  # noqa: E402
 
-# our cell, its data input, output, the kit cell and its data input
+# our cell, the input of the delay, output, the kit cell and its input of the delay
 PAIRS = [("TINV_X1", "A", "Z", "sg13g2_einvn_2", "A"),
          ("MUX2_X1", "A0", "X", "sg13g2_mux2_1", "A0"),
+         ("DLAT_C2MOS_X1", "GATE", "Q", "sg13g2_dlhq_1", "GATE"),
+         ("DFF_TGMS_X1", "CLK", "Q", "sg13g2_dfrbp_1", "CLK"),
          ("EBUF_X8", "A", "Z", "sg13g2_ebufn_8", "A")]
 SLEW_NS, LOAD_PF = 0.0966, 0.039
 
@@ -39,12 +42,15 @@ def at(table, slew, load):
 
 
 def data_delay(cell, related, output):
-    """Mean of cell_rise and cell_fall of the combinational arc from related, in ns."""
+    """Mean of cell_rise and cell_fall of the combinational arc from related, or of its rising_edge arc where
+    related is a clock, in ns."""
     pin = cell.one("pin", output)
+    kinds = ("combinational", "rising_edge")
     arcs = [t for t in pin.find("timing") if t.attributes["related_pin"].strip('"') == related
-            and t.attributes.get("timing_type", "combinational") == "combinational" and "when" not in t.attributes]
+            and t.attributes.get("timing_type", "combinational") in kinds and "when" not in t.attributes]
     if len(arcs) != 1:
-        raise LibertyError(f"{cell.args[0]}: {len(arcs)} combinational arcs from {related} to {output} without a when")
+        raise LibertyError(f"{cell.args[0]}: {len(arcs)} combinational or rising_edge arcs from {related} to {output} "
+                           f"without a when")
     return (at(arcs[0].one("cell_rise"), SLEW_NS, LOAD_PF) + at(arcs[0].one("cell_fall"), SLEW_NS, LOAD_PF)) / 2
 
 

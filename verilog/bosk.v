@@ -44,6 +44,13 @@ module DLAT_C2MOS_X1 (Q, D, GATE);
 
   always @*
     if (GATE) Q = D;
+  specify
+    // path delays in ns at input transition index 2 and load index 2 of the typical Liberty
+    (posedge GATE => (Q +: D)) = (0.175, 0.258);
+    (D => Q) = (0.193, 0.229);
+    // setup and hold in ns at the first point of the constraint tables, the larger of rise and fall
+    $setuphold(negedge GATE, D, 0.120, -0.076);
+  endspecify
 endmodule
 `endcelldefine
 
@@ -57,6 +64,12 @@ module DFF_TGMS_X1 (Q, D, CLK);
 
   always @(posedge CLK)
     Q <= D;
+  specify
+    // path delays in ns at input transition index 2 and load index 2 of the typical Liberty
+    (posedge CLK => (Q +: D)) = (0.244, 0.260);
+    // setup and hold in ns at the first point of the constraint tables, the larger of rise and fall
+    $setuphold(posedge CLK, D, 0.079, -0.010);
+  endspecify
 endmodule
 `endcelldefine
 

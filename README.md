@@ -56,20 +56,25 @@ ranges and what a refused variant holds are given in the document "PCell library
 |---|---|---|---|---|---|---|---|---|---|
 | TINV_X1 | Z = !A while EN is high, else high impedance | 7 | 12.70 | 246.4 | 166 | sg13g2_einvn_2 | 16.33 | 141.3 | 279 |
 | MUX2_X1 | X = S ? A1 : A0 | 14 | 25.40 | 228.7 | 309 | sg13g2_mux2_1 | 18.14 | 234.2 | 274 |
-| DLAT_C2MOS_X1 | Q follows D while GATE is high, holds while it is low | 15 | 27.22 | | | sg13g2_dlhq_1 | 30.84 | | |
-| DFF_TGMS_X1 | Q takes D on the rising edge of CLK | 27 | 48.99 | | | sg13g2_dfrbp_1 | 52.62 | | |
+| DLAT_C2MOS_X1 | Q follows D while GATE is high, holds while it is low | 15 | 27.22 | 258.3 | 230 | sg13g2_dlhq_1 | 30.84 | 290.3 | 417 |
+| DFF_TGMS_X1 | Q takes D on the rising edge of CLK | 27 | 48.99 | 291.0 | 442 | sg13g2_dfrbp_1 | 52.62 | 313.0 | 652 |
 | EBUF_X8 | Z = A while EN is high, else high impedance (double height) | 22 | 79.83 | 143.8 | 1196 | sg13g2_ebufn_8 | 45.36 | 129.9 | 1154 |
 
 The sites and areas were printed by `tools/cell_report.py` and are reported in `doc/first_figures.rst` with that run,
 beside the share of the block router's Metal2 tracks that each cell leaves free.
 
 The delays and leakages are those of the typical corner (1.2 V, 25 C), printed by `tools/kit_compare.py` from
-`lib/bosk_typ_1p20V_25C.lib` of the commit whose message begins "char: decks, runs and Liberty" and from the kit's
-`sg13g2_stdcell_typ_1p20V_25C.lib`. The delay is the mean of the rise and fall delays from the data input (A or A0)
-at an input transition of 0.0966 ns and a load of 0.039 pF, read linearly between table points where the kit's index
-differs. The worst leakage is the largest `leakage_power` state. The kit lists only enabled states for its tri-state
-cells, and ours adds each disabled state with Z held at either rail. DLAT_C2MOS_X1 and DFF_TGMS_X1 are not
-characterised yet.
+`lib/bosk_typ_1p20V_25C.lib` of the commit whose message begins "Sequential characterisation" and from the kit's
+`sg13g2_stdcell_typ_1p20V_25C.lib`. The delay is the mean of the rise and fall delays from the data input (A or A0),
+or for the latch and the flip-flop from the rising edge of GATE or CLK, at an input transition of 0.0966 ns and a load
+of 0.039 pF, read linearly between table points where the kit's index differs. The worst leakage is the largest
+`leakage_power` state. The kit lists only enabled states for its tri-state cells, and ours adds each disabled state
+with Z held at either rail.
+
+The minimum tD-Q of the latch and the flip-flop against their kit cells is judged by the tdq bench (document
+"Specification benches", section "tD-Q"). At tt, DLAT_C2MOS_X1 takes 97.6% of sg13g2_dlhq_1's and DFF_TGMS_X1
+80.8% of sg13g2_dfrbp_1's, each on its slower data edge, in the run of `make views` at the same commit. The sweep
+of that run is committed as `lib/tdq_typ_1p20V_25C.csv`.
 
 ## Layout of the repository
 
@@ -81,12 +86,12 @@ characterised yet.
 | `cells/NAME/` | recipe, CDL written by hand, Verilog model, pin directions |
 | `lef/` | committed LEF, equal to the one `make` builds |
 | `char/` | characteriser: ngspice decks from each cell's arcs, runs on a worker pool, Liberty |
-| `lib/` | committed Liberty of tt and ss with the capacitance and leakage report of each, equal to the built ones within sign-off's tolerance |
-| `verilog/` | committed Verilog of the library, with path delays from the committed typical Liberty |
+| `lib/` | committed Liberty of tt and ss with the capacitance and leakage report of each, equal to the built ones within sign-off's tolerance, and the typical tD-Q sweep of the tdq bench |
+| `verilog/` | committed Verilog of the library, with path delays and the setup and hold of each clocked cell from the committed typical Liberty |
 | `signoff/` | sign-off configuration, locked specification, open items |
 | `tests/` | pytest suite; `cases/` our inputs, `faults/` planted test bugs, `faults/core/` mutants of the core |
 | `tools/` | generators |
-| `benches/race/`, `benches/ebuf_enable/` | signoff benches: the race of two flip-flops, and EN against A of EBUF_X8 |
+| `benches/race/`, `benches/tdq/`, `benches/ebuf_enable/` | signoff benches: the race of two flip-flops, the tD-Q sweep of the latch and the flip-flop against the kit's, and EN against A of EBUF_X8 |
 | `benches/study/` | short ngspice studies behind the design review |
 | `doc/` | design review, stick diagram, budgets, reports |
 
