@@ -4,7 +4,8 @@ script: each grid point starts from a bracket around the result of the grid poin
 the bracket and halves it a fixed number of times, and the end that keeps the cell working is the figure."""
 
 from .cells import Arc, Sequential
-from .decks import EDGE_S, LARGEST_STEP_S, LOADS_PF, RAMP_SHARE, SETTLE_OHM, SETTLE_S, START_S, Deck, instance, pwl
+from . import decks
+from .decks import EDGE_S, LOADS_PF, RAMP_SHARE, SETTLE_OHM, SETTLE_S, START_S, Deck, instance, pwl
 from .run import CharError
 from .sweep import DISTURBANCE, GROWTH, LATCH
 from .tables import (CAPACITANCE_POINTS, PARAMETERS, SLEW_POINTS, TABLE_POINTS, CopyDeck, Job, combinational, energy,
@@ -104,7 +105,7 @@ def constraint(cell: Sequential, corner, netlist, ports, which, edge):
                  "end", f"let stop = tclk + b + {settle:.6g}",
                  f"let settled = tclk + {1 + GROWTH:.6g}*reference",
                  "alterparam offset = $&off", "alterparam tclk = $&tclk", "reset",
-                 f"tran {EDGE_S / 4:.4g} $&stop 0 {LARGEST_STEP_S:.4g}"]
+                 f"tran {EDGE_S / 4:.4g} $&stop 0 {decks.LARGEST_STEP_S:.4g}"]
         if not judge:
             return lines
         if which == "setup":

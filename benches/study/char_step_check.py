@@ -14,7 +14,7 @@ from char import __main__ as char_main  # noqa: E402
 from char.liberty_read import parse  # noqa: E402
 
 # Entries below these sizes are compared by their difference alone
-FLOOR = {"cell": 10e-3, "transition": 10e-3, "power": 1e-4}
+FLOOR = {"cell": 10e-3, "transition": 10e-3, "power": 1e-4, "constraint": 10e-3}
 
 
 def run(step, cells, folder):
