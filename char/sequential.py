@@ -8,7 +8,7 @@ from . import decks
 from .decks import EDGE_S, LOADS_PF, RAMP_SHARE, SETTLE_OHM, SETTLE_S, START_S, Deck, instance, pwl
 from .run import CharError
 from .sweep import DISTURBANCE, GROWTH, LATCH
-from .tables import (CAPACITANCE_POINTS, PARAMETERS, SLEW_POINTS, TABLE_POINTS, CopyDeck, Job, combinational, energy,
+from .tables import (CAPACITANCE_POINTS, PARAMETERS, TABLE_POINTS, CopyDeck, Job, combinational, energy, passive,
                      times_of, two_edge_source)
 
 # The kit's constraint index, for the data and the clock transition alike (ns)
@@ -208,28 +208,13 @@ def clock_table(cell: Sequential, corner, netlist, ports):
 def data_passive(cell: Sequential, corner, netlist, ports):
     """Energy of D where Q does not move: the clock held at each level that does not pass D to Q, with each stored
     value; the larger of the copies is taken for each edge."""
-    deck = CopyDeck(f"{cell.name} {cell.data} switching no output, {corner.name}", corner, netlist, ports, cell.name)
-    deck.add(*PARAMETERS)
-    vdd = corner.vdd
-    sides = [(clock, stored) for clock in (0, 1) for stored in (0, 1)
+    sides = [{cell.data: 0, cell.clock: clock, cell.output: stored} for clock in (0, 1) for stored in (0, 1)
              if not (cell.kind == LATCH and clock == 1)]
-    for k, (clock, stored) in enumerate(sides):
-        levels = {cell.data: 0, cell.clock: clock}
-        deck.copy(k, cell, levels, {cell.data: lambda name, node: two_edge_source(name, node, vdd)})
-        deck.add(ic_lines(cell, k, levels, stored, vdd))
-        deck.charge(k, 1)
-        deck.charge(k, 2)
 
-    def read(printed):
-        table = {"rise": [], "fall": []}
-        for point, values in zip(SLEW_POINTS, printed):
-            times = times_of(point)
-            for edge, into in ((1, "rise"), (2, "fall")):
-                table[into].append(max(energy(values, k, edge, times, vdd, 0.0, False) for k in range(len(sides))))
-        return table
+    def stored(k, side):
+        return [ic_lines(cell, k, side, side[cell.output], corner.vdd)]
 
-    return Job(cell.name, f"{cell.data}_passive", deck.text(SLEW_POINTS, times_of), SLEW_POINTS, read,
-               tuple(deck.names))
+    return passive(cell, corner, netlist, ports, cell.data, sides, stored)
 
 
 def capacitance(cell: Sequential, corner, netlist, ports):

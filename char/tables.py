@@ -219,15 +219,17 @@ def disable(cell, corner, netlist, ports, arc, index):
     return Job(cell.name, f"{arc.related}_{cell.output}_disable_{index}", deck.text(SLEW_POINTS, plan), SLEW_POINTS, read, tuple(deck.names))
 
 
-def passive(cell, corner, netlist, ports, pin):
+def passive(cell, corner, netlist, ports, pin, sides=None, extra=lambda k, side: []):
     """Energy of an input that switches no output: the pin rises at t1 and falls at t2 in each side state, and
-    the larger energy of the side states is taken for each edge."""
+    the larger energy of the side states is taken for each edge. extra gives more lines for each copy, such as
+    the .ic of a stored value."""
     deck = CopyDeck(f"{cell.name} {pin} switching no output, {corner.name}", corner, netlist, ports, cell.name)
     deck.add(*PARAMETERS)
     vdd = corner.vdd
-    sides = cell.passive[pin]
+    sides = cell.passive[pin] if sides is None else sides
     for k, side in enumerate(sides):
         deck.copy(k, cell, side, {pin: lambda name, node: two_edge_source(name, node, vdd)})
+        deck.add(*extra(k, side))
         deck.charge(k, 1)
         deck.charge(k, 2)
 
