@@ -8,7 +8,7 @@ from . import decks
 from .decks import EDGE_S, LOADS_PF, RAMP_SHARE, SETTLE_OHM, SETTLE_S, START_S, Deck, instance, pwl
 from .run import CharError
 from .sweep import DISTURBANCE, GROWTH, LATCH
-from .tables import (CAPACITANCE_POINTS, PARAMETERS, TABLE_POINTS, CopyDeck, Job, combinational, energy, passive,
+from .tables import (PARAMETERS, TABLE_POINTS, CopyDeck, Job, capacitance_job, combinational, energy, passive,
                      times_of, two_edge_source)
 
 # The kit's constraint index, for the data and the clock transition alike (ns)
@@ -235,20 +235,7 @@ def capacitance(cell: Sequential, corner, netlist, ports):
             side[cell.output] = stored
             copies.append((pin, side, k, f"v{pin.lower()}_{k}"))
             k += 1
-    for pin, side, k, source in copies:
-        deck.measure(f"up_{k}", f"meas tran up_{k} integ i({source}) from={{e1}} to={{e2}}")
-        deck.measure(f"down_{k}", f"meas tran down_{k} integ i({source}) from={{e2}} to={{e3}}")
-
-    def read(printed):
-        values = printed[0]
-        out = {}
-        for pin, side, k, source in copies:
-            out.setdefault(pin, []).append({"side": side, "rise": -values[f"up_{k}"] / vdd,
-                                            "fall": values[f"down_{k}"] / vdd})
-        return out
-
-    return Job(cell.name, "capacitance", deck.text(CAPACITANCE_POINTS, times_of), CAPACITANCE_POINTS, read,
-               tuple(deck.names))
+    return capacitance_job(cell, deck, copies, vdd)
 
 
 def write_sequence(cell: Sequential, levels, stored, vdd):

@@ -268,6 +268,11 @@ def capacitance(cell, corner, netlist, ports):
             deck.copy(k, cell, state, {}, output_node=f"z_{k}", load=None)
             copies.append((cell.output, dict(state), k, f"vz_{k}"))
             k += 1
+    return capacitance_job(cell, deck, copies, vdd)
+
+
+def capacitance_job(cell, deck, copies, vdd):
+    """The job of a capacitance deck whose copies are (pin, side state, copy, source of the pin)."""
     for pin, side, k, source in copies:
         deck.measure(f"up_{k}", f"meas tran up_{k} integ i({source}) from={{e1}} to={{e2}}")
         deck.measure(f"down_{k}", f"meas tran down_{k} integ i({source}) from={{e2}} to={{e3}}")
