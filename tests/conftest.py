@@ -1,5 +1,7 @@
 import json
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -39,6 +41,40 @@ def load_module(name, path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def post_figures(main, argv, capsys):
+    """A bench's post script run through its main in this process: the exit code, the figures of its lines
+    'name = value' and its standard error."""
+    code = main(argv)
+    captured = capsys.readouterr()
+    values = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return code, values, captured.err
+
+
+def post_refusal(main, argv, capsys):
+    """The standard error of a post script's main that must refuse its input: exit code 1 and no figures."""
+    code, values, err = post_figures(main, argv, capsys)
+    assert code == 1
+    assert values == {}
+    return err
+
+
+def signoff_sim(bench, out, *options, corner="tt"):
+    """`signoff sim` of one bench at one corner on two jobs: the finished run and the figures of its summary line."""
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on the PATH"
+    environment = os.environ | {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"),
+                                "PYTHON_EXE": os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")}
+    done = subprocess.run([signoff, "sim", "signoff/bosk.toml", bench, "--corner", corner, "-j", "2", "--out", str(out),
+                           *options], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
+    summary = f"{bench} {corner}: "
+    line = next((line for line in done.stdout.splitlines() if line.startswith(summary)), "")
+    values = dict(re.findall(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)(?:,|$)", line.removeprefix(summary)))
+    return done, {name: float(value) for name, value in values.items()}
 
 
 def recipe(name):

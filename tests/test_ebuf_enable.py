@@ -1,14 +1,12 @@
 """The EBUF_X8 enable bench: its post script on small value files, and the bench itself through signoff."""
 
-import os
-import re
 import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, load_module
+from conftest import ROOT, load_module, post_figures, post_refusal, signoff_sim
 
 CASES = ROOT / "tests" / "cases" / "ebuf_enable"
 SCRIPT = ROOT / "benches" / "ebuf_enable" / "ebuf_enable.py"
@@ -33,20 +31,11 @@ def write(values, tmp_path):
 
 
 def printed(argv, capsys):
-    code = bench.main(argv)
-    captured = capsys.readouterr()
-    values = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return code, values, captured.err
+    return post_figures(bench.main, argv, capsys)
 
 
 def failure(argv, capsys):
-    code, values, err = printed(argv, capsys)
-    assert code == 1
-    assert values == {}
-    return err
+    return post_refusal(bench.main, argv, capsys)
 
 
 def with_enable(values, edge, load, offset_ps):
@@ -243,14 +232,7 @@ def wave_cases():
 
 
 def simulate(out, *options, corner="tt"):
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on the PATH"
-    environment = os.environ | {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"), "PYTHON_EXE": os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")}
-    done = subprocess.run([signoff, "sim", "signoff/bosk.toml", "ebuf_enable", "--corner", corner, "-j", "2", "--out", str(out), *options],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
-    line = next((line for line in done.stdout.splitlines() if line.startswith(f"ebuf_enable {corner}: ")), "")
-    values = dict(re.findall(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)(?:,|$)", line.removeprefix(f"ebuf_enable {corner}: ")))
-    return done, {name: float(value) for name, value in values.items()}
+    return signoff_sim("ebuf_enable", out, *options, corner=corner)
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, load_module
+from conftest import ROOT, load_module, post_figures, post_refusal
 
 sys.path.insert(0, str(ROOT))
 
@@ -27,13 +27,7 @@ CLOCK_MIN = ROWS["race_tgms_clock"]["min"]
 
 
 def printed(argv, capsys):
-    code = race.main(argv)
-    captured = capsys.readouterr()
-    values = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return code, values, captured.err
+    return post_figures(race.main, argv, capsys)
 
 
 def run_waves(waves, tmp_path, capsys):
@@ -45,10 +39,7 @@ def run_waves(waves, tmp_path, capsys):
 
 
 def failure(argv, capsys):
-    code, values, err = printed(argv, capsys)
-    assert code == 1
-    assert values == {}
-    return err
+    return post_refusal(race.main, argv, capsys)
 
 
 # figures of a clean run

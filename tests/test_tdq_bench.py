@@ -1,7 +1,6 @@
 """The tdq bench: its post script on synthetic sweeps, and the bench itself through signoff at tt."""
 
 import csv
-import os
 import re
 import shutil
 import subprocess
@@ -10,7 +9,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, load_module
+from conftest import ROOT, load_module, post_figures, post_refusal, signoff_sim
 
 CASES = ROOT / "tests" / "cases" / "tdq"
 SCRIPT = ROOT / "benches" / "tdq" / "tdq.py"
@@ -31,13 +30,7 @@ FIGURES = [f"{cell}_{name}" for cell in OURS for name in (
 
 
 def printed(argv, capsys):
-    code = bench.main(argv)
-    captured = capsys.readouterr()
-    values = {}
-    for line in captured.out.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return code, values, captured.err
+    return post_figures(bench.main, argv, capsys)
 
 
 def write(points, tmp_path, count=None):
@@ -53,9 +46,7 @@ def run_table(table, tmp_path, capsys):
 
 
 def failure(argv, capsys):
-    code, values, err = printed(argv, capsys)
-    assert code == 1
-    assert values == {}
+    err = post_refusal(bench.main, argv, capsys)
     assert err.startswith("tdq bench failed: ")
     return err
 
@@ -408,15 +399,7 @@ def test_deck_offsets_run_longest_first_with_five_ps_near_the_knees():
 # the bench itself
 
 def simulate(out):
-    signoff = shutil.which("signoff")
-    assert signoff, "signoff is not on the PATH"
-    environment = os.environ | {"PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                "PYTHON_EXE": os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")}
-    done = subprocess.run([signoff, "sim", "signoff/bosk.toml", "tdq", "--corner", "tt", "-j", "2", "--out", str(out)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=900)
-    line = next((line for line in done.stdout.splitlines() if line.startswith("tdq tt: ")), "")
-    values = dict(re.findall(r"(\w+)=(-?[\d.]+(?:e[-+]?\d+)?)(?:,|$)", line.removeprefix("tdq tt: ")))
-    return done, {name: float(value) for name, value in values.items()}
+    return signoff_sim("tdq", out)
 
 
 def table_rows(path):

@@ -7,11 +7,13 @@ zero. The kit cell's figures are printed and not judged.
 """
 
 import argparse
-import math
-import os
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import waveforms  # noqa: E402
 
 VALUES = "ebuf_enable.data"
 LOADS = ("1f", "200f")
@@ -25,8 +27,8 @@ SETTLED = 0.1
 LINE = re.compile(r"(\w+) = (\S+)")
 
 
-class BenchError(Exception):
-    pass
+# The refusals of waveforms.py and of this script are one class, which main reports.
+BenchError = waveforms.WaveformError
 
 
 def case_names():
@@ -36,10 +38,7 @@ def case_names():
 def read_values(path):
     """{name: value} of the lines 'name = number' that the deck prints, each name once."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
+    lines = waveforms.read_text(path).splitlines()
     values = {}
     for number, line in enumerate(lines, start=1):
         if not line.strip():
@@ -47,13 +46,7 @@ def read_values(path):
         match = LINE.fullmatch(line.strip())
         if not match:
             raise BenchError(f"{path} line {number}: {line.strip()!r} is not 'name = number'")
-        name, word = match[1], match[2]
-        try:
-            value = float(word)
-        except ValueError:
-            raise BenchError(f"{path} line {number}: {word!r} is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{path} line {number}: {word!r} is not a finite number")
+        name, value = match[1], waveforms.number(match[2], f"{path} line {number}")
         if name in values:
             raise BenchError(f"{path} line {number}: {name} is given twice")
         values[name] = value
@@ -106,13 +99,9 @@ def figures(values):
     return found, slower
 
 
-def rounded_up(value, places=2):
-    return math.ceil(value * 10**places - 1e-6) / 10**places + 0.0
-
-
 def report(found):
     """The lines that signoff reads. A lag is rounded up, so that one above zero never prints as zero."""
-    return [f"{name} = {rounded_up(value) if 'lag' in name else value:.2f}" for name, value in found.items()]
+    return [f"{name} = {waveforms.rounded_up(value, 2) if 'lag' in name else value:.2f}" for name, value in found.items()]
 
 
 def verdict(slower):
@@ -126,12 +115,7 @@ def main(argv=None):
     parser.add_argument("values", nargs="?", help=f"default: $SIGNOFF_DIR/{VALUES}")
     args = parser.parse_args(argv)
     try:
-        if args.values:
-            path = Path(args.values)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / VALUES
-        else:
-            raise BenchError("no value file given and SIGNOFF_DIR is not set")
+        path = waveforms.input_path(args.values, VALUES, "value")
         found, slower = figures(read_values(path))
     except BenchError as error:
         print(f"ebuf_enable bench failed: {error}", file=sys.stderr)

@@ -11,9 +11,13 @@ in the window of each edge.
 import argparse
 import dataclasses
 import math
-import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import waveforms  # noqa: E402
+from waveforms import column, crossings, value_at  # noqa: E402
 
 WAVES = "race.data"
 GROUPS = {"ours": "", "kit": "kit_"}
@@ -23,8 +27,8 @@ OLD_VALUES = (0, 1)
 SETTLED = 0.1
 
 
-class RaceError(Exception):
-    pass
+# The refusals of waveforms.py and of this script are one class, which main reports.
+RaceError = waveforms.WaveformError
 
 
 @dataclasses.dataclass
@@ -58,74 +62,16 @@ class PairResult:
 def read_waves(path):
     """{column name: values} of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RaceError(f"cannot read {path}: {error}") from None
-    lines = [line for line in lines if line.strip()]
+    lines = [line for line in waveforms.read_text(path).splitlines() if line.strip()]
     if len(lines) < 3:
         raise RaceError(f"{path} holds no waveform")
     names = lines[0].split()
-    if names[0] != "time" or len(set(names)) != len(names):
+    if not waveforms.is_header(names):
         raise RaceError(f"{path}: the first line is not a header of distinct names starting with time")
-    columns = [[] for _ in names]
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(names):
-            raise RaceError(f"{path} line {number}: {len(words)} values for {len(names)} columns")
-        for values, word in zip(columns, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise RaceError(f"{path} line {number}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise RaceError(f"{path} line {number}: {word!r} is not a finite number")
-            values.append(value)
-    times = columns[0]
-    for number, (before, after) in enumerate(zip(times, times[1:]), start=3):
-        if after <= before:
-            raise RaceError(f"{path} line {number}: time {after:g} does not follow {before:g}")
-    return dict(zip(names, columns))
-
-
-def column(waves, name):
-    if name not in waves:
-        raise RaceError(f"the waveforms hold no column {name}")
-    return waves[name]
-
-
-def value_at(times, values, time):
-    if not times[0] <= time <= times[-1]:
-        raise RaceError(f"{time * 1e9:.4f} ns lies outside the run")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time:
-            low = middle
-        else:
-            high = middle
-    share = (time - times[low]) / (times[high] - times[low])
-    return values[low] + share * (values[high] - values[low])
-
-
-def crossings(times, values, level, rising):
-    """Times at which the waveform passes the level in the given direction, linearly interpolated."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        passed = before < level <= after if rising else before > level >= after
-        if passed:
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
-
-def supply(waves):
-    levels = column(waves, "v(vdd)")
-    vdd = levels[0]
-    if vdd <= 0 or max(levels) - min(levels) > 0.01 * vdd:
-        raise RaceError(f"the supply is not a constant positive level ({min(levels):g} V to {max(levels):g} V)")
-    return vdd
+    rows = list(enumerate(lines[1:], start=2))
+    waves = waveforms.read_rows(path, names, rows)
+    waveforms.check_times(path, rows, waves["time"])
+    return waves
 
 
 def clock_edges(waves, vdd):
@@ -201,7 +147,7 @@ def pair_result(waves, group, old, edges, vdd):
 
 def figures(waves):
     """{figure name: value}, with times in ns and excursions in % of vdd."""
-    vdd = supply(waves)
+    vdd = waveforms.supply(column(waves, "v(vdd)"))
     edges = clock_edges(waves, vdd)
     found = {"clock_transition_ns": edges.transition * 1e9}
     for group, prefix in GROUPS.items():
@@ -215,10 +161,6 @@ def figures(waves):
     return found
 
 
-def rounded_up(value, places=4):
-    return math.ceil(value * 10**places - 1e-6) / 10**places
-
-
 def rounded_down(value, places=4):
     return math.floor(value * 10**places + 1e-6) / 10**places
 
@@ -227,7 +169,7 @@ def report(found):
     """The lines that signoff reads. A figure bounded from above is rounded up, the clock transition down."""
     lines = []
     for name, value in found.items():
-        shown = rounded_down(value) if name == "clock_transition_ns" else rounded_up(value)
+        shown = rounded_down(value) if name == "clock_transition_ns" else waveforms.rounded_up(value, 4)
         lines.append(f"{name} = {shown:.4f}")
     return lines
 
@@ -237,12 +179,7 @@ def main(argv=None):
     parser.add_argument("waves", nargs="?", help=f"default: $SIGNOFF_DIR/{WAVES}")
     args = parser.parse_args(argv)
     try:
-        if args.waves:
-            path = Path(args.waves)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / WAVES
-        else:
-            raise RaceError("no waveform file given and SIGNOFF_DIR is not set")
+        path = waveforms.input_path(args.waves, WAVES, "waveform")
         lines = report(figures(read_waves(path)))
     except RaceError as error:
         print(f"race bench failed: {error}", file=sys.stderr)

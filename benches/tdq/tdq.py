@@ -9,15 +9,17 @@ edge is judged on its own, and a cell's share of its kit cell is the larger of t
 import argparse
 import csv
 import dataclasses
-import math
 import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import waveforms  # noqa: E402
 from char import sweep  # noqa: E402
+from waveforms import crossings, number  # noqa: E402
 
 SWEEP = "tdq.data"
 TABLE = "tdq.csv"
@@ -50,8 +52,8 @@ PAIRS = (
 )
 
 
-class BenchError(Exception):
-    pass
+# The refusals of waveforms.py and of this script are one class, which main reports.
+BenchError = waveforms.WaveformError
 
 
 def q_column(cell, edge):
@@ -64,47 +66,26 @@ def data_column(edge):
 
 # reading the sweep
 
-def number(word, where):
-    try:
-        value = float(word)
-    except ValueError:
-        raise BenchError(f"{where}: {word!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{where}: {word!r} is not a finite number")
-    return value
-
-
 def read_block(path, lines, start, stop):
     """{column name: values} of the waveform lines between a point line and the next."""
     if start >= stop:
         raise BenchError(f"{path} line {lines[start - 1][0]}: the point holds no waveform")
     names = lines[start][1].lower().split()
-    if not names or names[0] != "time" or len(set(names)) != len(names):
+    if not waveforms.is_header(names):
         raise BenchError(f"{path} line {lines[start][0]}: not a header of distinct names starting with time")
-    values = [[] for _ in names]
-    for line_number, text in lines[start + 1:stop]:
-        words = text.split()
-        if len(words) != len(names):
-            raise BenchError(f"{path} line {line_number}: {len(words)} values for {len(names)} columns")
-        for column, word in zip(values, words):
-            column.append(number(word, f"{path} line {line_number}"))
-    if len(values[0]) < 3:
+    rows = lines[start + 1:stop]
+    waves = waveforms.read_rows(path, names, rows)
+    if len(rows) < 3:
         raise BenchError(f"{path} line {lines[start][0]}: the point holds fewer than three samples")
-    times = values[0]
-    for index, (before, after) in enumerate(zip(times, times[1:])):
-        if after <= before:
-            raise BenchError(f"{path} line {lines[start + 2 + index][0]}: time {after:g} does not follow {before:g}")
-    return dict(zip(names, values))
+    waveforms.check_times(path, rows, waves["time"])
+    return waves
 
 
 def read_sweep(path):
     """[(offset in ps that the deck names, waveforms)] in the order written. The file holds a line 'point OFFSET' and
     a wrdata block for each offset, and ends with 'end COUNT'."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
+    text = waveforms.read_text(path)
     lines = [(line_number, line) for line_number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not lines:
         raise BenchError(f"{path} holds no sweep")
@@ -134,43 +115,11 @@ def read_sweep(path):
 # measures on one point
 
 def column(waves, name):
-    if name not in waves:
-        raise BenchError(f"the sweep holds no column {name}")
-    return waves[name]
-
-
-def crossings(times, values, level, rising):
-    """Times at which the waveform passes the level in the given direction, linearly interpolated."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        passed = before < level <= after if rising else before > level >= after
-        if passed:
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
+    return waveforms.column(waves, name, "the sweep holds")
 
 
 def value_at(times, values, time):
-    if not times[0] <= time <= times[-1]:
-        raise BenchError(f"{time * 1e9:.4f} ns lies outside the waveform")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time:
-            low = middle
-        else:
-            high = middle
-    share = (time - times[low]) / (times[high] - times[low])
-    return values[low] + share * (values[high] - values[low])
-
-
-def supply(waves):
-    levels = column(waves, "v(vdd)")
-    vdd = levels[0]
-    if vdd <= 0 or max(levels) - min(levels) > 0.01 * vdd:
-        raise BenchError(f"the supply is not a constant positive level ({min(levels):g} V to {max(levels):g} V)")
-    return vdd
+    return waveforms.value_at(times, values, time, "the waveform")
 
 
 def clock_edge(waves, cell, vdd):
@@ -214,7 +163,7 @@ def sweep_points(points):
     """{(cell name, edge): [sweep.Point]} over every point of the sweep."""
     found = {}
     for named, waves in points:
-        vdd = supply(waves)
+        vdd = waveforms.supply(column(waves, "v(vdd)"))
         for pair in PAIRS:
             for cell in (pair.ours, pair.kit):
                 for edge in EDGES:
@@ -287,15 +236,11 @@ def figures(points):
     return found, curves
 
 
-def rounded_up(value, places=2):
-    return math.ceil(value * 10**places - 1e-6) / 10**places
-
-
 def report(found):
     """The lines that signoff reads. The share of the kit cell is rounded up, the other figures to 0.01 ps."""
     lines = []
     for name, value in found.items():
-        shown = rounded_up(value) if name.endswith("_pct") else round(value, 2)
+        shown = waveforms.rounded_up(value, 2) if name.endswith("_pct") else round(value, 2)
         lines.append(f"{name} = {shown + 0.0:.2f}")
     return lines
 
@@ -318,12 +263,7 @@ def main(argv=None):
     parser.add_argument("sweep", nargs="?", help=f"default: $SIGNOFF_DIR/{SWEEP}")
     args = parser.parse_args(argv)
     try:
-        if args.sweep:
-            path = Path(args.sweep)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / SWEEP
-        else:
-            raise BenchError("no sweep file given and SIGNOFF_DIR is not set")
+        path = waveforms.input_path(args.sweep, SWEEP, "sweep")
         table = path.with_name(TABLE) if os.environ.get("SIGNOFF_CORNER") == "tt" else None
         if table and table.exists():
             table.unlink()
