@@ -17,8 +17,9 @@ CONSTRAINT_SLEWS_NS = (0.0186, 0.51636, 1.263, 2.5074)
 # Q carries the tdq bench's load while a constraint is searched.
 SEARCH_LOAD_PF = 0.0234
 
-# Halvings of each bracket. A bracket between neighbouring grid points of the smallest transitions is 60 ps wide, so
-# eight halvings leave 0.25 ps, and between the largest about 8 ps.
+# Halvings of each bracket. The first grid point's bracket is 500 ps wide, so eight halvings leave 1.95 ps. A later
+# bracket between neighbours of the smallest transitions is 60 ps wide and leaves 0.25 ps, and one between the
+# largest about 8 ps.
 SEARCH_STEPS = 8
 
 # Bracket of the first grid point (centre, half width) and the half width added to every later one. A later bracket

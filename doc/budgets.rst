@@ -4,8 +4,9 @@ Budgets
 CI must end within 60 minutes on a two-core machine. The plan asks for 50, and
 its own stage budgets added up to 60 (second review case 3): characterisation
 at 50 CPU-minutes and the block flow at 10 share two cores and need at least
-30 minutes of wall time. We give those two stages 40 CPU-minutes together, so
-that the stages add up to 50 minutes.
+30 minutes of wall time. We give those two stages 40 CPU-minutes together and
+``signoff run`` 19 minutes, so that the stages add up to 50 minutes with the
+plan's 8 minutes for the install, the core build and pytest.
 
 .. list-table::
    :header-rows: 1
@@ -13,7 +14,7 @@ that the stages add up to 50 minutes.
    * - stage
      - budget
    * - install, core build and pytest
-     - 7 min wall
+     - 8 min wall
    * - all layouts, LEF and extraction
      - 2 min wall
    * - characterisation and block flow together
@@ -21,26 +22,25 @@ that the stages add up to 50 minutes.
    * - Verilog and datasheets
      - 1 min wall
    * - ``signoff run`` with its faults
-     - 20 min wall
+     - 19 min wall
    * - whole CI run
      - 50 min wall
 
 The transient count of characterisation is set from the time of one transient
-measured on the first extracted flip-flop, when it is built.
+of each deck, measured on the extracted cells (section "Sequential searches").
 
 Measured
 --------
 
 These are the stage times that ``.ci/run`` printed under
 ``taskset -c 0,1 bash .ci/run`` with an empty HOME, for a clean clone of
-the commit whose message begins "Transient budget of each characterised cell",
-with TINV_X1, MUX2_X1, DLAT_C2MOS_X1, DFF_TGMS_X1 and EBUF_X8 in the library,
-TINV_X1, MUX2_X1 and EBUF_X8 characterised at tt and ss, the race bench at tt
-and ss in ``signoff run``, and in the tests the enable bench of EBUF_X8, the
-block routing test, the five core mutants, the drawing of every recipe at the
-ends of its ranges and the tests of ``char/``. Only the stages built so far
-are timed, and the open stages stand in ``signoff/pending`` as
-``plan:budget:ci_two_cores``.
+the commit whose message begins "Sequential characterisation: Liberty and
+Verilog", with all five cells characterised at tt and ss, the race and tdq
+benches at tt and ss in ``signoff run``, and in the tests the enable bench of
+EBUF_X8, a run of the tdq bench at tt, the block routing test, the five core
+mutants, the drawing of every recipe at the ends of its ranges and the tests of
+``char/``. Only the stages built so far are timed, and the open stages stand in
+``signoff/pending`` as ``plan:budget:ci_two_cores``.
 
 .. list-table::
    :header-rows: 1
@@ -50,30 +50,25 @@ are timed, and the open stages stand in ``signoff/pending`` as
    * - install
      - 6 s
    * - ``make test`` (core build, layouts, extraction and pytest)
-     - 411 s
+     - 454 s, of which pytest 426 s
    * - ``make`` (LEF, characterisation, Verilog and ``signoff run`` with
        its faults)
-     - 470 s
+     - 1005 s
    * - whole run
-     - 887 s
-   * - ``tests/test_block_routing.py`` alone under ``taskset -c 0,1``, cells
-       drawn, block routed to zero violations and checked with the kit's DRC
-     - 107 s
+     - 1465 s
 
-``make test`` stays within its 7 minutes, by 9 s. ``tests/test_core_mutants.py``
-alone took 54 s under ``taskset -c 6,7``, most of it in five builds of the core.
-
-Characterisation of the three cells took 188 s at tt and 189 s at ss under
-``taskset -c 0,1`` with two workers, 316 and 318 CPU-seconds, in a run of
-``python3 -m char`` at the same commit. ``signoff run`` with only ``liberty``
-and ``arcs`` took 7.4 s on two cores for the three cells at both corners.
+``make test`` stays within its 8 minutes by 26 s. The run of the tdq bench
+against the committed sweep takes 52 to 55 s of it. In ``make``,
+characterisation of the five cells took 786 CPU-seconds at each corner with two
+workers, and ``signoff run`` ran ``arcs`` in 90 s and the specification
+benches in 81 s.
 
 Characterisation time
 ---------------------
 
 In the two-core run above, each deck's time is the time between the writing
 of its deck and of its output, with two workers on two cores. At tt they were
-as below, and the ss run took 1 s longer in all.
+as below, and the ss run differed by at most 3 s for a cell.
 
 .. list-table::
    :header-rows: 1
@@ -93,6 +88,16 @@ as below, and the ss run took 1 s longer in all.
      - 218
      - 95
      - 0.57 (A0 or A1 to X, two copies), 0.29 (S to X)
+   * - DLAT_C2MOS_X1
+     - 9
+     - 779
+     - 179
+     - 0.33 (D to Q), 1.29 (GATE to Q, four copies), 0.14 (searches)
+   * - DFF_TGMS_X1
+     - 8
+     - 762
+     - 292
+     - 2.24 (CLK to Q, four copies), 0.25 (searches)
    * - EBUF_X8
      - 6
      - 113
@@ -104,7 +109,31 @@ given 1 ns and 40 kOhm times the load to settle, so that the supply charge of
 an edge is complete. A transient at the largest load lasts 34 ns, or 6,800
 steps of 5 ps. The time goes to these long settles at a step fixed for the
 fastest edge, to a second copy of the cell wherever an arc has two side
-states, and to EBUF_X8's extracted resistances.
+states, and to EBUF_X8's extracted resistances. The clock decks of the latch
+and the flip-flop hold four copies, two whose Q moves and two that give the
+clock's energy where Q does not.
+
+Sequential searches
+-------------------
+
+Each setup and hold of the latch and the flip-flop is searched in one deck for
+each data edge, whose own control script runs a bisection over the 16 points of
+the constraint index. The stored value is loaded with ``.ic`` on the inner
+storage nodes, so a transient holds one D edge and one clock edge and lasts
+1 ns past the later of the two. Each point starts from a bracket around the
+result of the grid point before it, which is its neighbour, widened by half of
+the change in each ramp. The deck checks both ends of the bracket and halves it
+eight times, and a bracket that does not hold stops characterisation with the
+point named. A setup search runs a reference transient at a long offset first,
+and so does a flip-flop's hold search, whose Q moves to the captured value.
+That makes 11 transients a point, or 176 a search, and 10 for a latch's hold.
+
+A search transient took 0.25 s on the flip-flop and 0.14 s on the latch, so a
+constrained pin costs 173 and 97 CPU-seconds at one corner for its four
+searches. We fixed eight halvings from that time and the resolution that they
+give, 0.25 ps between neighbours of the smallest transitions, 1.95 ps at the
+first point and about 8 ps between the largest. Six halvings would save a
+fifth of the searches' time and leave 33 ps between the largest.
 
 Step check
 ----------
@@ -134,7 +163,14 @@ energy, were compared by their difference alone.
      - 0.39 fJ
      - MUX2_X1, A0 switching no output, rise_power
 
-The run took 235 s at 5 ps and 353 s at 2.5 ps on two cores. So at 5 ps a
+The run took 235 s at 5 ps and 353 s at 2.5 ps on two cores. The same
+script ran DLAT_C2MOS_X1 and DFF_TGMS_X1 at the commit whose message begins
+"Step check reaches the sequential searches", in 238 s and 450 s. Their delays
+moved by up to 0.52%, transitions by up to 3.1% (0.72 ps, DFF_TGMS_X1, Q
+rise_transition) and energies by up to 3.4% (0.066 fJ, DLAT_C2MOS_X1, GATE
+switching no output). A constraint moved by up to 8.3 ps, one halving of the
+widest bracket, because a finer step moves the boundary across a bracket's
+midpoint. So at 5 ps a
 finer step moves delays and transitions by up to a few percent where they are
 shortest, within the 5% or 2 ps that ``arcs`` allows but past the 1% that we
 ask, and the energy of an input that switches no output by more. The step
@@ -145,21 +181,30 @@ stays at 5 ps until the step of each point follows its output edge (section
 Projection
 ----------
 
-The 20 cells of the plan at two corners, at the mean of these three cells of
-107 CPU-seconds a cell and corner, would take 71 CPU-minutes for their tables
-alone. The review's count of the sequential searches, 6,900 transients, would
-add hours at the 3 to 6 s that one transient of the extracted flip-flop took
-at a 5 ps step. This does not fit the 40 CPU-minutes that characterisation and
-the block flow share, nor 50 minutes of CI on two cores. The cut must come
-from how runs are made: a step and a settle time for each point from the
-output edge that a coarse first pass measures, and a stored value loaded with
-``.ic`` so that a search transient holds one clock edge. A trial with the
-largest step scaled by 1% of the input ramp and of 10 kOhm times the load ran
-the three cells at tt in 49 s instead of 188 s, but moved a fast output
-transition of MUX2_X1 from 31 to 58 ps, because its output inverter makes edges
-faster than the input ramp. The step must therefore follow the output edge,
-which that trial did not measure. Until the cut is made and measured, the
-projection stands in ``signoff/pending`` as ``plan:budget:char_projection``.
+The five cells took 786 CPU-seconds at each corner. The plan's 20 cells
+at two corners come to about 135 CPU-minutes at these times. The twelve cells
+without a clock, at the mean of TINV_X1, MUX2_X1 and EBUF_X8 of 105
+CPU-seconds a cell and corner, take 42 CPU-minutes. The eight clocked cells,
+counted as DLAT_C2MOS_X1 and DFF_TGMS_X1 and, for SDFF_TGMS_X1, one flip-flop
+with two more constrained pins, take 93. ``arcs`` adds 90 s for the five cells.
+This does not fit the 40 CPU-minutes that characterisation and the block flow
+share, nor 50 minutes of CI on two cores.
+
+With the stored value loaded by ``.ic``, a search transient takes 0.14 to
+0.25 s, against the 3 to 6 s that design review R20 gives for one transient of
+the extracted flip-flop at a 5 ps step, and the searches are now about half of
+the clocked cells' time. The rest goes to the
+table decks at a fixed 5 ps step and a settle of 1 ns and 40 kOhm times the
+load, which the clock decks of the latch and the flip-flop run with four
+copies. The cut that is left is a step and a settle for each point from the
+output edge that a coarse first pass measures. A trial with the largest step
+scaled by 1% of the input ramp and of 10 kOhm times the load ran the three
+cells without a clock at tt in 49 s instead of 188 s, but moved a fast output
+transition of MUX2_X1 from 31 to 58 ps, because its output inverter makes
+edges faster than the input ramp. The step must therefore follow the output
+edge, which that trial did not measure. Until the cut is made and measured,
+the projection stands in ``signoff/pending`` as
+``plan:budget:char_projection``.
 
 Transient budget
 ----------------

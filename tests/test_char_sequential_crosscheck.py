@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 import test_char_crosscheck as crosscheck  # noqa: E402
 from char import liberty_read  # noqa: E402
-from char.sweep import FLIP_FLOP, LATCH, Point, setup as sweep_setup, tdq_minimum  # noqa: E402
+from char.sweep import FLIP_FLOP, GROWTH, LATCH, Point, setup as sweep_setup, tdq_minimum  # noqa: E402
 from test_char_crosscheck import CrossError, corner, deck, printed, run, within  # noqa: E402
 
 LIBERTY = ROOT / "lib" / "bosk_typ_1p20V_25C.lib"
@@ -366,6 +366,26 @@ def test_bench_tdq_within_the_liberty(cell, edge):
     assert tdq <= bound, \
         f"{cell} {edge}: least tD-Q {tdq * 1e12:.2f} ps at {offset * 1e12:.0f} ps, " \
         f"{bound * 1e12:.2f} ps from the Liberty"
+
+
+def liberty_tdq_at_setup(top, cell, edge):
+    """tD-Q at the Liberty's setup, where the definition lets clock-to-Q (flip-flop) or tD-Q (latch) stand 10%
+    above its value far from the edge."""
+    clock, _, kind = CELLS[cell]
+    if kind == LATCH:
+        return (1 + GROWTH) * delay_of(top, cell, "D", "combinational", f"cell_{edge}")
+    return setup_of(top, cell, edge) + (1 + GROWTH) * delay_of(top, cell, clock, "rising_edge", f"cell_{edge}")
+
+
+# The inequality above takes clock-to-Q far from the edge, as the Liberty's tables give it. At the setup the
+# definition allows 10% more, and this is the bound that the minimum must meet.
+@pytest.mark.parametrize("cell", sorted(CELLS))
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_bench_tdq_within_the_liberty_at_its_setup(cell, edge):
+    offset, tdq = tdq_minimum(tdq_sweep(TDQ_TABLE, cell, edge))
+    bound = liberty_tdq_at_setup(library(), cell, edge)
+    assert tdq <= bound, \
+        f"{cell} {edge}: least tD-Q {tdq * 1e12:.2f} ps at {offset * 1e12:.0f} ps, {bound * 1e12:.2f} ps at the setup"
 
 
 # the bench's setup against the Liberty's

@@ -366,3 +366,10 @@ def test_clock_index_of_a_missing_cell_or_table_fails():
         largest_clock_index(liberty_with_clock_index("0.0186"), "nocell", "CLK")
     with pytest.raises(LibertyError, match="no table"):
         largest_clock_index(liberty_with_clock_index("0.0186"), "DFF_TGMS_X1", "GATE")
+
+
+def test_garbled_line_after_a_blank_line_is_named_by_its_place_in_the_file(tmp_path, capsys):
+    lines = (CASES / "garbled_number.data").read_text().splitlines(keepends=True)
+    path = tmp_path / "blank.data"
+    path.write_text("".join(lines[:50] + ["\n", "\n"] + lines[50:]))
+    assert "line 103: '1.2O00000000e+00' is not a number" in failure([str(path)], capsys)

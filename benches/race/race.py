@@ -62,13 +62,14 @@ class PairResult:
 def read_waves(path):
     """{column name: values} of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    lines = [line for line in waveforms.read_text(path).splitlines() if line.strip()]
+    lines = [(number, line) for number, line in enumerate(waveforms.read_text(path).splitlines(), start=1)
+             if line.strip()]
     if len(lines) < 3:
         raise RaceError(f"{path} holds no waveform")
-    names = lines[0].split()
+    names = lines[0][1].split()
     if not waveforms.is_header(names):
         raise RaceError(f"{path}: the first line is not a header of distinct names starting with time")
-    rows = list(enumerate(lines[1:], start=2))
+    rows = lines[1:]
     waves = waveforms.read_rows(path, names, rows)
     waveforms.check_times(path, rows, waves["time"])
     return waves

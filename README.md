@@ -91,7 +91,7 @@ of that run is committed as `lib/tdq_typ_1p20V_25C.csv`.
 | `signoff/` | sign-off configuration, locked specification, open items |
 | `tests/` | pytest suite; `cases/` our inputs, `faults/` planted test bugs, `faults/core/` mutants of the core |
 | `tools/` | generators |
-| `benches/race/`, `benches/tdq/`, `benches/ebuf_enable/` | signoff benches: the race of two flip-flops, the tD-Q sweep of the latch and the flip-flop against the kit's, and EN against A of EBUF_X8 |
+| `benches/race/`, `benches/tdq/`, `benches/ebuf_enable/` | signoff benches: the race of two flip-flops, the tD-Q sweep of the latch and the flip-flop against the kit's, and EN against A of EBUF_X8; `benches/waveforms.py` holds their post scripts' shared readers and measures |
 | `benches/study/` | short ngspice studies behind the design review |
 | `doc/` | design review, stick diagram, budgets, reports |
 
