@@ -27,7 +27,7 @@ LIB_SLOW := build/lib/bosk_slow_1p08V_125C.lib
 CHAR_SOURCES := $(wildcard char/*.py) signoff/bosk.limits.toml build/lef/bosk.lef
 VERILOG := build/verilog/bosk.v
 
-.PHONY: all core cells lef libs verilog views tdq-table signoff test test-router test-grid-full venv clean
+.PHONY: all core cells lef libs verilog views tdq-table signoff test test-slow test-rest test-router test-grid-full venv clean
 
 all: signoff
 
@@ -101,9 +101,21 @@ $(PY):
 venv: $(PY)
 
 # The enable bench's tests simulate the drawn EBUF_X8, and the cross-checks of char the extracted cells, so the
-# layouts and the extraction come first
+# layouts and the extraction come first. The benches' runs and the block's routing take a third of pytest's time on
+# one core each, so they run in a pytest process of their own beside the others. The variant grid runs alone after
+# both, because it draws on two workers of its own and each point must answer within its guard time.
+SLOW_TESTS := tests/test_tdq_bench.py tests/test_ebuf_enable.py tests/test_block_routing.py
+GRID_TESTS := tests/test_variant_grid.py
+
 test: $(CORE) $(PY) $(GDS) $(EXTRACTED)
-	$(PY) -m pytest -q tests
+	$(MAKE) --no-print-directory -j 2 --output-sync=target test-slow test-rest
+	$(PY) -m pytest -q $(GRID_TESTS)
+
+test-slow:
+	$(PY) -m pytest -q $(SLOW_TESTS)
+
+test-rest:
+	$(PY) -m pytest -q tests $(SLOW_TESTS:%=--ignore=%) $(GRID_TESTS:%=--ignore=%)
 
 # The router's legality tests alone, for the shared-node fault
 test-router: $(CORE) $(PY)

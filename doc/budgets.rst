@@ -34,12 +34,12 @@ Measured
 
 These are the stage times that ``.ci/run`` printed under
 ``taskset -c 0,1 bash .ci/run`` with an empty HOME, for a clean clone of
-the commit whose message begins "Sequential characterisation: Liberty and
-Verilog", with all five cells characterised at tt and ss, the race and tdq
-benches at tt and ss in ``signoff run``, and in the tests the enable bench of
-EBUF_X8, a run of the tdq bench at tt, the block routing test, the five core
-mutants, the drawing of every recipe at the ends of its ranges and the tests of
-``char/``. Only the stages built so far are timed, and the open stages stand in
+the commit whose message begins "Budgets for the sequential characterisation",
+with all five cells characterised at tt and ss, the race and tdq benches at tt
+and ss in ``signoff run``, and in the tests the enable bench of EBUF_X8, a run
+of the tdq bench at tt, the block routing test, the five core mutants, the
+drawing of every recipe at the ends of its ranges and the tests of ``char/``.
+Only the stages built so far are timed, and the open stages stand in
 ``signoff/pending`` as ``plan:budget:ci_two_cores``.
 
 .. list-table::
@@ -50,24 +50,32 @@ mutants, the drawing of every recipe at the ends of its ranges and the tests of
    * - install
      - 6 s
    * - ``make test`` (core build, layouts, extraction and pytest)
-     - 454 s, of which pytest 426 s
+     - 482 s, of which pytest 453 s
    * - ``make`` (LEF, characterisation, Verilog and ``signoff run`` with
        its faults)
-     - 1005 s
+     - 1023 s
    * - whole run
-     - 1465 s
+     - 1511 s
 
-``make test`` stays within its 8 minutes by 26 s. The run of the tdq bench
-against the committed sweep takes 52 to 55 s of it. In ``make``,
-characterisation of the five cells took 786 CPU-seconds at each corner with two
-workers, and ``signoff run`` ran ``arcs`` in 90 s and the specification
-benches in 81 s.
+``make test`` ran its tests in one pytest process and passed its 8 minutes by
+2 s. The run of the tdq bench against the committed sweep takes 52 to 55 s of
+it. From the next commit on, ``make test`` runs the tests of the benches and of
+the block routing in a pytest process of their own beside the others, and the
+variant grid alone after both, because the grid draws on two workers of its
+own with a guard time on each point. With the core and the layouts built,
+``make test`` then took 324 s under ``taskset -c 2,3``, 290 s for the benches
+and the routing beside 270 s for the other tests, then 33 s for the grid.
+
+In the run of the commit whose message begins "Sequential characterisation:
+Liberty and Verilog", whose characterisation is the same, the five cells took
+786 CPU-seconds at each corner with two workers, and ``signoff run`` ran
+``arcs`` in 90 s and the specification benches in 81 s.
 
 Characterisation time
 ---------------------
 
-In the two-core run above, each deck's time is the time between the writing
-of its deck and of its output, with two workers on two cores. At tt they were
+In that two-core run, each deck's time is the time between the writing of
+its deck and of its output, with two workers on two cores. At tt they were
 as below, and the ss run differed by at most 3 s for a cell.
 
 .. list-table::
