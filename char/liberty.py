@@ -1,5 +1,6 @@
 """Liberty text of the characterised cells, in the kit's units, thresholds and table templates."""
 
+from .cells import Sequential
 from .decks import LOADS_PF, SLEWS_NS
 from .sequential import CONSTRAINT_SLEWS_NS
 from .sweep import LATCH
@@ -250,5 +251,5 @@ def sequential_text(cell, area, figures):
 
 def library_text(corner, cells):
     """cells: [(Cell or Sequential, area, figures)]"""
-    texts = [sequential_text(*c) if hasattr(c[0], "storage") else cell_text(*c) for c in cells]
+    texts = [sequential_text(*c) if isinstance(c[0], Sequential) else cell_text(*c) for c in cells]
     return header(corner) + "\n".join(texts) + "\n}\n"

@@ -104,7 +104,6 @@ def constraint(cell: Sequential, corner, netlist, ports, which, edge):
         lines = [f"let off = {sign}{variable}", f"let a = off + {dh:.6g}", f"if a < {ch:.6g}", f"let a = {ch:.6g}", "end",
                  f"let tclk = {START_S:.6g} + a", f"let b = {dh:.6g} - off", f"if b < {ch:.6g}", f"let b = {ch:.6g}",
                  "end", f"let stop = tclk + b + {settle:.6g}",
-                 f"let settled = tclk + {1 + GROWTH:.6g}*reference",
                  "alterparam offset = $&off", "alterparam tclk = $&tclk", "reset",
                  f"tran {EDGE_S / 4:.4g} $&stop 0 {decks.LARGEST_STEP_S:.4g}"]
         if not judge:
@@ -116,29 +115,35 @@ def constraint(cell: Sequential, corner, netlist, ports, which, edge):
                       f"let pass = qat {'gt' if new else 'lt'} {half:.6g}"]
         else:
             extreme = "max" if old == 0 else "min"
-            window = "$&settled" if changes else f"{START_S:.6g}"
+            window = f"{START_S:.6g}"
+            if changes:
+                lines.append(f"let settled = tclk + {1 + GROWTH:.6g}*reference")
+                window = "$&settled"
             lines += [f"meas tran qx {extreme} v({out}) from={window} to=$&stop",
                       f"let pass = qx {'lt' if old == 0 else 'gt'} {near:.6g}"]
         return lines + ["destroy all"]
 
+    # the reference run of a point: the capture time of a flip-flop whose Q moves in a hold search, else clock-to-Q
+    # or a latch's tD-Q
+    if changes:
+        reference = [f"meas tran treach when v({out})={near:.6g} cross=1", "let reference = treach - tclk"]
+    elif which == "setup":
+        start = f"v({data}) val={half:.6g} cross=1" if cell.kind == LATCH else f"v({clock}) val={half:.6g} cross=1"
+        reference = [f"meas tran tref trig {start} targ v({out}) val={half:.6g} cross=1", "let reference = tref"]
+    else:
+        reference = []
+
     points = constraint_points()
+    settle = SETTLE_S + SETTLE_OHM * SEARCH_LOAD_PF * 1e-12
     before = None
     for index, point in enumerate(points):
         i, j, data_slew, clock_slew = point
         dh, ch = ramp(data_slew) / 2, ramp(clock_slew) / 2
-        settle = SETTLE_S + SETTLE_OHM * SEARCH_LOAD_PF * 1e-12
         times = (dh, ch, settle)
         control += [f"alterparam dslew = {data_slew * 1e-9:.6g}", f"alterparam cslew = {clock_slew * 1e-9:.6g}"]
-        if changes:
+        if reference:
             control += [f"let x = {dh + ch + REFERENCE_MARGIN_S:.6g}"] + evaluate("x", times, judge=False)
-            control += [f"meas tran treach when v({out})={near:.6g} cross=1",
-                        f"let reference = treach - tclk", "destroy all"]
-        if which == "setup":
-            reference = dh + ch + REFERENCE_MARGIN_S
-            start = f"v({data}) val={half:.6g} cross=1" if cell.kind == LATCH else f"v({clock}) val={half:.6g} cross=1"
-            control += [f"let x = {reference:.6g}"] + evaluate("x", times, judge=False)
-            control += [f"meas tran tref trig {start} targ v({out}) val={half:.6g} cross=1", "let reference = tref",
-                        "destroy all"]
+            control += reference + ["destroy all"]
         width = bracket_half_width(before, point)
         if width is None:
             centre, width = SEED_S[which]
