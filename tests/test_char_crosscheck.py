@@ -130,7 +130,7 @@ def deck(title, cell, body, control, instances=None):
                       ".endc", ".end", ""])
 
 
-def run(folder, text):
+def run(folder, text, seconds=NGSPICE_SECONDS):
     """ngspice's standard output for a deck run in folder, with the kit's .spiceinit beside it."""
     kit = os.environ.get("PDK_ROOT")
     if not kit:
@@ -143,9 +143,9 @@ def run(folder, text):
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=NGSPICE_SECONDS)
+                                timeout=seconds)
     except subprocess.TimeoutExpired:
-        raise CrossError(f"ngspice did not end within {NGSPICE_SECONDS} s in {folder}") from None
+        raise CrossError(f"ngspice did not end within {seconds} s in {folder}") from None
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.I):
         raise CrossError(f"ngspice ended with status {result.returncode} or an error, see {folder / 'ngspice.out'}")
