@@ -91,10 +91,11 @@ def header(corner):
 """
 
 
-def table(group, template, values, indent):
-    """A 7 x 7 table from 49 values in slew-major order, or a table of one row over the transitions from 7."""
+def table(group, template, values, indent, loads=INDEX_2):
+    """A 7 x 7 table from 49 values in slew-major order over the loads given, or a table of one row over the
+    transitions from 7."""
     pad = " " * indent
-    first, second = INDEX_1, INDEX_2
+    first, second = INDEX_1, loads
     if template.startswith("CONSTRAINT"):
         size = len(CONSTRAINT_SLEWS_NS)
         if len(values) != size * size:
@@ -122,25 +123,25 @@ def table(group, template, values, indent):
 TIMING_TYPES = {"combinational": "combinational", "enable": "three_state_enable", "disable": "three_state_disable"}
 
 
-def timing_group(arc, figures):
+def timing_group(arc, figures, loads=INDEX_2):
     """figures: {"rise": [(delay s, slew s, energy J)] * 49, "fall": [...]}"""
     lines = ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};",
              f"        timing_type : {TIMING_TYPES[arc.kind]};"]
     if arc.when:
         lines.append(f'        when : "{arc.when}";')
     for out in ("rise", "fall"):
-        lines.append(table(f"cell_{out}", "TIMING_DELAY_7x7ds1", [d * 1e9 for d, s, e in figures[out]], 8))
-        lines.append(table(f"{out}_transition", "TIMING_DELAY_7x7ds1", [s * 1e9 for d, s, e in figures[out]], 8))
+        lines.append(table(f"cell_{out}", "TIMING_DELAY_7x7ds1", [d * 1e9 for d, s, e in figures[out]], 8, loads))
+        lines.append(table(f"{out}_transition", "TIMING_DELAY_7x7ds1", [s * 1e9 for d, s, e in figures[out]], 8, loads))
     lines.append("      }")
     return "\n".join(lines)
 
 
-def power_group(arc, figures):
+def power_group(arc, figures, loads=INDEX_2):
     lines = ["      internal_power () {", f'        related_pin : "{arc.related}";']
     if arc.when:
         lines.append(f'        when : "{arc.when}";')
     for out in ("rise", "fall"):
-        lines.append(table(f"{out}_power", "POWER_7x7ds1", [e * 1e12 for d, s, e in figures[out]], 8))
+        lines.append(table(f"{out}_power", "POWER_7x7ds1", [e * 1e12 for d, s, e in figures[out]], 8, loads))
     lines.append("      }")
     return "\n".join(lines)
 
@@ -171,14 +172,20 @@ def cell_text(cell, area, figures):
         lines.append("    }")
     lines += [f"    pin ({cell.output}) {{", "      direction : output;", f'      function : "{cell.function}";',
               "      max_capacitance : 0.3;"]
+    loads = INDEX_2
     if cell.three_state:
         off = max(max(c["rise"], c["fall"]) for c in figures["capacitance"][cell.output]) * 1e12
         lines += [f'      three_state : "{cell.three_state}";', f"      capacitance : {number(off)};"]
+
+        # OpenSTA adds an output pin's own capacitance to the net that it drives, so Z's tables are indexed on that
+        # total, as the kit's are. Each point is simulated with its index less Z's capacitance as the external
+        # load, and its internal energy leaves out only that external load's CV^2.
+        loads = index(c + float(number(off)) for c in LOADS_PF)
     for arc, arc_figures in zip(cell.arcs, figures["arcs"]):
-        lines.append(timing_group(arc, arc_figures))
+        lines.append(timing_group(arc, arc_figures, loads))
     for arc, arc_figures in zip(cell.arcs, figures["arcs"]):
         if arc.kind != "disable":
-            lines.append(power_group(arc, arc_figures))
+            lines.append(power_group(arc, arc_figures, loads))
     lines += ["    }", "  }"]
     return "\n".join(lines)
 

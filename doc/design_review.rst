@@ -424,3 +424,21 @@ built.
        with ``.ic`` and take a fixed count of bisection steps from a bracket
        around the neighbouring grid point's result, and their transients
        are counted by the same budget test.
+
+Faults found after sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 27 28
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - OpenSTA adds Z's own capacitance to the net, while char indexed the
+       Z tables on the external load, so TINV_X1's A to Z delay read up to
+       37.6% high.
+     - Z tables are indexed on total net capacitance.
+     - ``tests/test_sta_three_state.py``

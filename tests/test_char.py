@@ -276,6 +276,43 @@ def test_input_capacitance_takes_the_larger_side_state(order):
     assert z["capacitance"] == "0.007"
 
 
+def output_tables(cell, pin):
+    """Every table of the output's timing and internal_power groups."""
+    output = cell.one("pin", pin)
+    return [table for group in output.find("timing") + output.find("internal_power") for table in group.groups]
+
+
+def load_index(table):
+    return [float(v) for v in table.complex["index_2"][0][0].split(",")]
+
+
+def test_three_state_tables_are_indexed_on_the_load_with_z():
+    caps = {"Z": [side({"A": 0, "EN": 0}, 0.006, 0.001), side({"A": 1, "EN": 0}, 0.002, 0.007)]}
+    cell = written_cell(tinv_figures([1.0] * 6, caps))
+    found = output_tables(cell, "Z")
+
+    # three timing groups of four tables, and the power of A and of the enable edge
+    assert len(found) == 3 * 4 + 2 * 2
+    for table in found:
+        assert load_index(table) == pytest.approx([load + 0.007 for load in decks.LOADS_PF], abs=1e-9), table.kind
+
+        # values as characterised, a delay or transition of 0.1 ns or an energy of 0.001 pJ
+        assert table.values()[0][0] in (0.1, 0.001)
+
+
+@pytest.mark.parametrize("corner_name", CORNERS)
+def test_committed_liberty_indexes_only_three_state_outputs_with_their_capacitance(corner_name):
+    top = liberty_read.parse(LIBERTIES[corner_name].read_text())
+    for name, cell in cells.ALL.items():
+        group = top.one("cell", name)
+        own = float(group.one("pin", cell.output).attributes.get("capacitance", 0))
+        assert (own > 0) == bool(getattr(cell, "three_state", ""))
+        tables = [t for t in output_tables(group, cell.output) if "index_2" in t.complex]
+        assert tables
+        for table in tables:
+            assert load_index(table) == pytest.approx([load + own for load in decks.LOADS_PF], abs=1e-6), (name, table.kind)
+
+
 # states and functions of the cells
 
 def test_tinv_leakage_states_hold_a_disabled_output_at_each_rail():

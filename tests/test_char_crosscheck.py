@@ -75,7 +75,7 @@ def numbers(text):
 
 
 def table(cell, pin, related, name):
-    """A timing or power table of a combinational arc: (transitions ns, loads pF, rows of values)."""
+    """A timing or power table of a combinational arc: (transitions ns, load index pF, rows of values)."""
     output = cell_group(cell).one("pin", pin)
     groups = [g for g in output.find("timing") + output.find("internal_power")
               if g.attributes.get("related_pin") == related and g.attributes.get("timing_type", "combinational") == "combinational"]
@@ -83,6 +83,12 @@ def table(cell, pin, related, name):
     if len(found) != 1:
         raise CrossError(f"{cell} {pin}: {len(found)} {name} tables related to {related}")
     return numbers(found[0].complex["index_1"][0][0]), numbers(found[0].complex["index_2"][0][0]), found[0].values()
+
+
+def external(cell, pin, loads):
+    """A three-state output's load index less its own capacitance, which is the load outside the cell."""
+    own = float(cell_group(cell).one("pin", pin).attributes["capacitance"])
+    return [load - own for load in loads]
 
 
 def leakage_of(cell, when):
@@ -347,7 +353,8 @@ def transient_energy(folder, slew_ns, load_pf):
 
 
 def test_internal_energy_against_supply_charge(tmp_path):
-    slews, loads, _ = table("TINV_X1", "Z", "A", "rise_power")
+    slews, index, _ = table("TINV_X1", "Z", "A", "rise_power")
+    loads = external("TINV_X1", "Z", index)
     row, column = ENERGY_POINT
     found = transient_energy(tmp_path, slews[row], loads[column])
     expected = {edge: table("TINV_X1", "Z", "A", f"{edge}_power")[2][row][column] for edge in ("rise", "fall")}
@@ -396,8 +403,8 @@ def stack_resistance(folder):
 
 def test_a_to_z_delay_against_stack_resistance(tmp_path):
     resistance = stack_resistance(tmp_path)
-    _, loads, _ = table("TINV_X1", "Z", "A", "cell_rise")
-    load = loads[-1]
+    _, index, _ = table("TINV_X1", "Z", "A", "cell_rise")
+    load = external("TINV_X1", "Z", index)[-1]
     delays = {edge: table("TINV_X1", "Z", "A", f"cell_{edge}")[2][DELAY_SLEW_INDEX] for edge in ("rise", "fall")}
     # Intrinsic delay, taken from the table at its smallest load, is a fiftieth of the delay at the largest
     estimate = {edge: 0.69 * resistance[edge] * load * 1e-12 * 1e9 + delays[edge][0] for edge in delays}

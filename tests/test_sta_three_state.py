@@ -1,7 +1,6 @@
-"""The committed Liberty as OpenSTA applies it, against ngspice on the extracted netlist. OpenSTA adds the driver's
-own pin capacitance to the net that it drives, so a three-state output's tables are looked up at the external load
-plus Z's capacitance. We give both tools the same external load and input ramp and compare the delay and transition
-of each output edge of A to Z of TINV_X1 and EBUF_X8 with EN high, and of A0 to X of MUX2_X1 beside them."""
+"""The committed Liberty as OpenSTA applies it, against ngspice on the extracted netlist. Both tools get the same
+external load and input ramp, and we compare the delay and transition of each output edge of A to Z and EN to Z of
+TINV_X1 and EBUF_X8, and of A0 to X of MUX2_X1 beside them."""
 
 import math
 import re
@@ -9,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from functools import cache
 
 import pytest
@@ -17,21 +17,44 @@ from conftest import ROOT
 
 sys.path.insert(0, str(ROOT))
 
-from test_char_crosscheck import CrossError, NETLISTS, printed, run  # noqa: E402
+from test_char_crosscheck import CrossError, netlist, ports, printed, run  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "bosk.limits.toml"
 LIBERTY = {"tt": ROOT / "lib" / "bosk_typ_1p20V_25C.lib", "ss": ROOT / "lib" / "bosk_slow_1p08V_125C.lib"}
 CASES = ROOT / "tests" / "cases" / "sta_three_state"
 
-# cell, input, output, the other inputs' levels, sense
-ARCS = {
-    "TINV_X1": ("A", "Z", {"EN": 1}, "negative_unate"),
-    "EBUF_X8": ("A", "Z", {"EN": 1}, "positive_unate"),
-    "MUX2_X1": ("A0", "X", {"A1": 0, "S": 0}, "positive_unate"),
-}
 
-# External loads: grid points of the characterised loads, two points between them, and max_capacitance
-LOADS_PF = (0.001, 0.01, 0.0234, 0.0648, 0.15, 0.3)
+@dataclass(frozen=True)
+class Arc:
+    """A data arc holds the other inputs at one state while its input rises and then falls. An enable arc's input
+    rises once in two copies, one for each output edge, each with the other inputs at the levels that give that
+    edge and the output held at the other rail until the edge begins."""
+
+    cell: str
+    related: str
+    output: str
+    kind: str  # data or enable
+    levels: dict  # output edge -> the other inputs' levels
+    sense: str = "positive_unate"
+
+    @property
+    def name(self):
+        return f"{self.cell} {self.related}"
+
+
+ARCS = {arc.name: arc for arc in (
+    Arc("TINV_X1", "A", "Z", "data", {"rise": {"EN": 1}, "fall": {"EN": 1}}, "negative_unate"),
+    Arc("TINV_X1", "EN", "Z", "enable", {"rise": {"A": 0}, "fall": {"A": 1}}),
+    Arc("EBUF_X8", "A", "Z", "data", {"rise": {"EN": 1}, "fall": {"EN": 1}}),
+    Arc("EBUF_X8", "EN", "Z", "enable", {"rise": {"A": 1}, "fall": {"A": 0}}),
+    Arc("MUX2_X1", "A0", "X", "data", {"rise": {"A1": 0, "S": 0}, "fall": {"A1": 0, "S": 0}}),
+)}
+
+# External loads: points of the characterised load grid up to max_capacitance, and two between them
+GRID_LOADS_PF = (0.001, 0.0234, 0.0648, 0.3)
+BETWEEN_LOADS_PF = (0.01, 0.15)
+LOADS_PF = GRID_LOADS_PF + BETWEEN_LOADS_PF
+CORNERS = ("tt", "ss")
 SLEW_NS = 0.0966
 RAMP_SHARE = 0.6
 
@@ -43,7 +66,7 @@ FLOOR_S = 2e-12
 SETTLE_S = 1e-9
 SETTLE_OHM = 40e3
 START_S = 0.2e-9
-STEP_S = 2e-12
+STEP_S = 5e-12
 
 # Guards against a hung tool. The slowest deck, EBUF_X8 at ss, takes under a minute, so these limit no measurement.
 STA_SECONDS = 60
@@ -65,37 +88,44 @@ def corner(name):
 
 
 def output_edges(sense):
-    """The output's edge for A rising and for A falling."""
+    """The output's edge for the input rising and for it falling."""
     return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
 
 
 # OpenSTA
 
-def sta_script(liberty, cell, related, output, ties, loads):
-    inputs = [related, *ties]
-    ports = ", ".join([*inputs, output])
-    connections = ", ".join(f".{pin}({pin})" for pin in [*inputs, output])
-    verilog = "\n".join([f"module top ({ports});", f"  input {', '.join(inputs)};", f"  output {output};",
-                         f"  {cell} u ({connections});", "endmodule", ""])
+def sta_script(liberty, arc, loads):
+    """A netlist of one instance whose pins are ports, and the script that reports the arc at each load. A data
+    arc's other inputs are set by case analysis, and an enable arc's are left free, since its tables hold no
+    condition."""
+    inputs = [arc.related, *arc.levels["rise"]]
+    ports = ", ".join([*inputs, arc.output])
+    connections = ", ".join(f".{pin}({pin})" for pin in [*inputs, arc.output])
+    verilog = "\n".join([f"module top ({ports});", f"  input {', '.join(inputs)};", f"  output {arc.output};",
+                         f"  {arc.cell} u ({connections});", "endmodule", ""])
     tcl = [f"read_liberty {liberty}", "read_verilog top.v", "link_design top"]
-    tcl += [f"set_case_analysis {level} [get_ports {pin}]" for pin, level in ties.items()]
-    tcl.append(f"set_input_transition {SLEW_NS} [get_ports {related}]")
+    if arc.kind == "data":
+        tcl += [f"set_case_analysis {level} [get_ports {pin}]" for pin, level in arc.levels["rise"].items()]
+    tcl.append(f"set_input_transition {SLEW_NS} [get_ports {arc.related}]")
     for load in loads:
-        tcl += [f"set_load {load} [get_ports {output}]", f'puts "external load {load}"',
-                f"report_dcalc -from [get_pins u/{related}] -to [get_pins u/{output}] -digits 6"]
+        tcl += [f"set_load {load} [get_ports {arc.output}]", f'puts "external load {load}"',
+                f"report_dcalc -from [get_pins u/{arc.related}] -to [get_pins u/{arc.output}] -digits 6"]
     return verilog, "\n".join(tcl) + "\n"
 
 
-NUMBER = r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
-EDGE_LINE = re.compile(r"^(\w+) ([v^]) -> (\w+) ([v^])$")
+EDGE_LINE = re.compile(r"^(\w+) ([v^]) -> (\w+) (\S+)$")
+
+# report_dcalc's name of the output's transition on each arc that is compared. An enable arc's input also has
+# disable arcs on its falling edge, which are skipped.
+TRANSITIONS = {"data": {"^": "rise", "v": "fall"}, "enable": {"Z1": "rise", "Z0": "fall"}}
 
 
-def parse_dcalc(text, related, output, loads):
+def parse_dcalc(text, arc, loads):
     """Delay and slew in seconds of each output edge at each external load, from report_dcalc's text:
     {load: {"rise": (delay, slew), "fall": (delay, slew)}}."""
-    if re.search(r"^(Warning|Error)", text, re.M):
-        line = next(l for l in text.splitlines() if re.match(r"(Warning|Error)", l))
-        raise StaError(f"OpenSTA complained: {line}")
+    complaints = [line for line in text.splitlines() if re.match(r"(Warning|Error)", line)]
+    if complaints:
+        raise StaError(f"OpenSTA complained: {complaints[0]}")
     blocks = re.split(r"^external load ", text, flags=re.M)[1:]
     found = {}
     for block in blocks:
@@ -112,9 +142,14 @@ def parse_dcalc(text, related, output, loads):
             line = line.strip()
             match = EDGE_LINE.match(line)
             if match:
-                if (match.group(1), match.group(3)) != (related, output):
-                    raise StaError(f"load {load}: arc {line!r} is not {related} to {output}")
-                current = "rise" if match.group(4) == "^" else "fall"
+                if (match.group(1), match.group(3)) != (arc.related, arc.output):
+                    raise StaError(f"load {load}: arc {line!r} is not {arc.related} to {arc.output}")
+                if arc.kind == "enable" and match.group(2) == "v":
+                    current = None
+                    continue
+                current = TRANSITIONS[arc.kind].get(match.group(4))
+                if current is None:
+                    raise StaError(f"load {load}: unknown output transition in {line!r}")
                 if current in edges:
                     raise StaError(f"load {load}: output {current} is reported twice")
                 edges[current] = {}
@@ -138,15 +173,14 @@ def parse_dcalc(text, related, output, loads):
     return found
 
 
-def sta(liberty, cell, folder, loads=LOADS_PF):
-    related, output, ties, _ = ARCS[cell]
+def sta(liberty, arc, folder, loads=LOADS_PF):
     command = shutil.which("sta")
     if not command:
         raise StaError("no sta on PATH")
     if not liberty.is_file():
         raise StaError(f"no {liberty}")
     folder.mkdir(parents=True, exist_ok=True)
-    verilog, tcl = sta_script(liberty, cell, related, output, ties, loads)
+    verilog, tcl = sta_script(liberty.resolve(), arc, loads)
     (folder / "top.v").write_text(verilog)
     (folder / "run.tcl").write_text(tcl)
     try:
@@ -157,77 +191,85 @@ def sta(liberty, cell, folder, loads=LOADS_PF):
     (folder / "sta.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise StaError(f"OpenSTA ended with status {result.returncode}, see {folder / 'sta.out'}")
-    return parse_dcalc(result.stdout + result.stderr, related, output, loads)
+    return parse_dcalc(result.stdout + result.stderr, arc, loads)
 
 
 # ngspice
 
-def netlist(cell):
-    path = NETLISTS / f"{cell}.spice"
-    if not path.is_file():
-        raise StaError(f"no {path}; run signoff extract signoff/bosk.toml {cell} first")
-    return path
+def copies_of(arc, loads):
+    """Each copy of the cell: (name, load, the other inputs' levels, [(input edge, output edge)], the output's
+    rail before its first edge and after each edge)."""
+    out = []
+    for k, load in enumerate(loads):
+        if arc.kind == "data":
+            first, second = output_edges(arc.sense)
+            out.append((f"{k}", load, arc.levels["rise"], [("rise", first), ("fall", second)], (first, second)))
+        else:
+            for edge in ("rise", "fall"):
+                out.append((f"{edge}_{k}", load, arc.levels[edge], [("rise", edge)], (edge,)))
+    return out
 
 
-def ports(cell):
-    for line in netlist(cell).read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise StaError(f"{netlist(cell)} has no .subckt {cell}")
-
-
-def spice_deck(cell, at, loads):
-    """One copy of the cell for each external load, all driven by one input that rises at t1 and falls at t2.
-    Each copy prints the delay and 20% to 80% transition of both output edges, and its output's level just before
-    the second edge and at the end, which must have settled."""
-    related, output, ties, sense = ARCS[cell]
+def spice_deck(arc, at, loads):
+    """One copy of the cell for each external load and, for an enable arc, each output edge, all driven by one
+    input. A data arc's input rises at t1 and falls at t2, and an enable arc's rises at t1 while a switch that
+    holds the output at its starting rail opens. Each copy prints the delay and 20% to 80% transition of its
+    output edges and its output's level at the end of each edge's window, which must have settled."""
     vdd = at["vdd"]
     ramp = SLEW_NS * 1e-9 / RAMP_SHARE
-    t1 = START_S
     settle = SETTLE_S + SETTLE_OHM * max(loads) * 1e-12
+    t1 = START_S
     t2 = t1 + ramp + settle
-    stop = t2 + ramp + settle
-    body = [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0",
-            f"vin in 0 pwl(0 0 {t1:.6g} 0 {t1 + ramp:.6g} {vdd:g} {t2:.6g} {vdd:g} {t2 + ramp:.6g} 0)"]
-    body += [f"v{pin.lower()} {pin.lower()} 0 {vdd * level:g}" for pin, level in ties.items()]
-    nodes = {"VDD": "vdd", "VSS": "vss", related: "in", **{pin: pin.lower() for pin in ties}}
+    stop = t2 + ramp + settle if arc.kind == "data" else t2
+    ends = (t2, stop)
+    body = [f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0"]
+    if arc.kind == "data":
+        body.append(f"vin in 0 pwl(0 0 {t1:.6g} 0 {t1 + ramp:.6g} {vdd:g} {t2:.6g} {vdd:g} {t2 + ramp:.6g} 0)")
+    else:
+        body += [f"vin in 0 pwl(0 0 {t1:.6g} 0 {t1 + ramp:.6g} {vdd:g})",
+                 f"vrelease release 0 pwl(0 1 {t1:.6g} 1 {t1 + 1e-12:.6g} 0)",
+                 ".model hold sw vt=0.5 vh=0.2 ron=10 roff=1e15"]
     control = [f"tran {STEP_S:g} {stop:.6g} 0 {STEP_S:g}"]
     names = []
-    first, second = output_edges(sense)
-    for k, load in enumerate(loads):
-        body.append(f"cload_{k} out_{k} 0 {load:g}p")
-        copy = dict(nodes, **{output: f"out_{k}"})
-        body.append(f"xdut_{k} {' '.join(copy[port] for port in ports(cell))} {cell}")
-        for count, (into, out) in enumerate((("rise", first), ("fall", second)), 1):
-            start, end = (0.2 * vdd, 0.8 * vdd) if out == "rise" else (0.8 * vdd, 0.2 * vdd)
-            control += [f"meas tran d{out}_{k} trig v(in) val={vdd / 2:g} {into}=1 targ v(out_{k}) val={vdd / 2:g} {out}=1",
-                        f"meas tran s{out}_{k} trig v(out_{k}) val={start:g} {out}=1 targ v(out_{k}) val={end:g} {out}=1"]
-            names += [f"d{out}_{k}", f"s{out}_{k}"]
-        control += [f"meas tran early_{k} find v(out_{k}) at={t2 - 1e-12:.6g}", f"meas tran late_{k} find v(out_{k}) at={stop - 1e-12:.6g}"]
-        names += [f"early_{k}", f"late_{k}"]
+    for name, load, levels, edges, rails in copies_of(arc, loads):
+        nodes = {"VDD": "vdd", "VSS": "vss", arc.related: "in", arc.output: f"out_{name}"}
+        for pin, level in levels.items():
+            nodes[pin] = f"{pin.lower()}_{name}"
+            body.append(f"v{pin.lower()}_{name} {nodes[pin]} 0 {vdd * level:g}")
+        body.append(f"cload_{name} out_{name} 0 {load:g}p")
+        if arc.kind == "enable":
+            start = "0" if edges[0][1] == "rise" else "vdd"
+            body.append(f"shold_{name} out_{name} {start} release 0 hold")
+        body.append(f"xdut_{name} {' '.join(nodes[port] for port in ports(arc.cell))} {arc.cell}")
+        for into, out in edges:
+            low, high = (0.2 * vdd, 0.8 * vdd) if out == "rise" else (0.8 * vdd, 0.2 * vdd)
+            control += [f"meas tran d{out}_{name} trig v(in) val={vdd / 2:g} {into}=1 targ v(out_{name}) val={vdd / 2:g} {out}=1",
+                        f"meas tran s{out}_{name} trig v(out_{name}) val={low:g} {out}=1 targ v(out_{name}) val={high:g} {out}=1"]
+            names += [f"d{out}_{name}", f"s{out}_{name}"]
+        for count, end in enumerate(ends[:len(rails)]):
+            control.append(f"meas tran level{count}_{name} find v(out_{name}) at={end - 1e-12:.6g}")
+            names.append(f"level{count}_{name}")
     control.append("echo xcheck " + " ".join(f"{name}=$&{name}" for name in names))
-    text = "\n".join([f"* {cell} {related} to {output} at external loads, {at['process']}",
-                      f".lib cornerMOSlv.lib mos_{at['process']}", f".temp {at['temp']:g}", f".include {netlist(cell)}",
+    text = "\n".join([f"* {arc.name} to {arc.output} at external loads, {at['process']}",
+                      f".lib cornerMOSlv.lib mos_{at['process']}", f".temp {at['temp']:g}", f".include {netlist(arc.cell)}",
                       *body, ".control", "set num_threads=1", *control, "quit", ".endc", ".end", ""])
     return text, names
 
 
-def simulated(cell, corner_name, folder, loads=LOADS_PF):
+def simulated(arc, corner_name, folder, loads=LOADS_PF):
     """{load: {"rise": (delay, slew), "fall": (delay, slew)}} in seconds from ngspice."""
     at = corner(corner_name)
-    text, names = spice_deck(cell, at, loads)
+    text, names = spice_deck(arc, at, loads)
     values = printed(run(folder, text, NGSPICE_SECONDS), names)
-    _, _, _, sense = ARCS[cell]
-    first, second = output_edges(sense)
-    out = {}
-    for k, load in enumerate(loads):
-        levels = {first: values[f"early_{k}"], second: values[f"late_{k}"]}
-        for edge, level in levels.items():
+    out = {load: {} for load in loads}
+    for name, load, levels, edges, rails in copies_of(arc, loads):
+        for count, edge in enumerate(rails):
+            level = values[f"level{count}_{name}"]
             rail = at["vdd"] if edge == "rise" else 0.0
             if abs(level - rail) > 0.01 * at["vdd"]:
-                raise StaError(f"{cell} at {load} pF: the output is at {level:.4g} V after its {edge}, not settled")
-        out[load] = {edge: (values[f"d{edge}_{k}"], values[f"s{edge}_{k}"]) for edge in ("rise", "fall")}
+                raise StaError(f"{arc.name} at {load} pF: the output is at {level:.4g} V after its {edge}, not settled")
+        for into, out_edge in edges:
+            out[load][out_edge] = (values[f"d{out_edge}_{name}"], values[f"s{out_edge}_{name}"])
     return out
 
 
@@ -238,10 +280,11 @@ def agrees(found, expected):
     return abs(found - expected) <= max(TOLERANCE * abs(expected), FLOOR_S)
 
 
-def misses(timing, spice):
-    """Rows of each figure where OpenSTA and ngspice disagree: (load, edge, figure, OpenSTA s, ngspice s)."""
+def misses(timing, spice, loads):
+    """Rows of each figure at the loads where OpenSTA and ngspice disagree: (load, edge, figure, OpenSTA s,
+    ngspice s)."""
     out = []
-    for load in spice:
+    for load in loads:
         for edge in ("rise", "fall"):
             for figure, found, expected in zip(("delay", "transition"), timing[load][edge], spice[load][edge]):
                 if not agrees(found, expected):
@@ -249,26 +292,45 @@ def misses(timing, spice):
     return out
 
 
-def table(rows):
-    return "\n".join(f"  {load * 1e3:g} fF, Z {edge} {figure}: OpenSTA {found * 1e12:.2f} ps, ngspice "
+def table(arc, rows):
+    return "\n".join(f"  {load * 1e3:g} fF, {arc.output} {edge} {figure}: OpenSTA {found * 1e12:.2f} ps, ngspice "
                      f"{expected * 1e12:.2f} ps ({(found / expected - 1) * 100:+.1f}%)"
                      for load, edge, figure, found, expected in rows)
 
 
-# Listed miss plan:char:three_state_net_capacitance. The Z tables are indexed on the external load, and OpenSTA
-# looks them up at the external load plus Z's capacitance.
-COUNTED_TWICE = pytest.mark.xfail(strict=True, raises=AssertionError,
-                                  reason="Z's capacitance is counted twice (plan:char:three_state_net_capacitance)")
-POINTS = [pytest.param(cell, corner_name, marks=[COUNTED_TWICE] if cell in ("TINV_X1", "EBUF_X8") else [])
-          for cell in ARCS for corner_name in ("tt", "ss")]
+@pytest.fixture(scope="module")
+def compared(tmp_path_factory):
+    """OpenSTA's and ngspice's figures of an arc at a corner, at every load, run once for the module."""
+    done = {}
+
+    def figures(name, corner_name):
+        if (name, corner_name) not in done:
+            folder = tmp_path_factory.mktemp(f"{name.replace(' ', '_')}_{corner_name}")
+            done[(name, corner_name)] = (sta(LIBERTY[corner_name], ARCS[name], folder / "sta"),
+                                         simulated(ARCS[name], corner_name, folder / "spice"))
+        return done[(name, corner_name)]
+
+    return figures
 
 
-@pytest.mark.parametrize("cell, corner_name", POINTS)
-def test_sta_delay_and_transition_against_ngspice(cell, corner_name, tmp_path):
-    timing = sta(LIBERTY[corner_name], cell, tmp_path / "sta")
-    spice = simulated(cell, corner_name, tmp_path / "spice")
-    rows = misses(timing, spice)
-    assert rows == [], f"{cell} at {corner_name}, {SLEW_NS} ns input transition:\n{table(rows)}"
+@pytest.mark.parametrize("name, corner_name", [(name, corner_name) for name in ARCS for corner_name in CORNERS])
+def test_sta_at_characterised_loads(name, corner_name, compared):
+    rows = misses(*compared(name, corner_name), GRID_LOADS_PF)
+    assert rows == [], f"{name} at {corner_name}, {SLEW_NS} ns input transition:\n{table(ARCS[name], rows)}"
+
+
+# Listed miss plan:char:first_load_interval. TINV_X1's delay is concave in the load between the first two points
+# of the characterised loads, 1 and 23.4 fF, and linear interpolation misses it at 10 fF.
+FIRST_INTERVAL = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                   reason="TINV_X1 between 1 and 23.4 fF (plan:char:first_load_interval)")
+BETWEEN = [pytest.param(name, corner_name, load, marks=[FIRST_INTERVAL] if (name, load) == ("TINV_X1 A", 0.01) else [])
+           for name in ARCS for corner_name in CORNERS for load in BETWEEN_LOADS_PF]
+
+
+@pytest.mark.parametrize("name, corner_name, load", BETWEEN)
+def test_sta_between_characterised_loads(name, corner_name, load, compared):
+    rows = misses(*compared(name, corner_name), [load])
+    assert rows == [], f"{name} at {corner_name}, {SLEW_NS} ns input transition:\n{table(ARCS[name], rows)}"
 
 
 # the comparison and the readers
@@ -284,20 +346,27 @@ def test_agreement_just_inside_and_just_past(found, expected, inside):
 def test_misses_name_each_figure_in_either_order():
     spice = {0.001: {"rise": (100e-12, 50e-12), "fall": (80e-12, 40e-12)}}
     timing = {0.001: {"rise": (100e-12, 60e-12), "fall": (90e-12, 40e-12)}}
-    assert [row[:3] for row in misses(timing, spice)] == [(0.001, "rise", "transition"), (0.001, "fall", "delay")]
-    assert [row[:3] for row in misses(spice, timing)] == [(0.001, "rise", "transition"), (0.001, "fall", "delay")]
+    assert [row[:3] for row in misses(timing, spice, [0.001])] == [(0.001, "rise", "transition"), (0.001, "fall", "delay")]
+    assert [row[:3] for row in misses(spice, timing, [0.001])] == [(0.001, "rise", "transition"), (0.001, "fall", "delay")]
 
 
 def test_report_dcalc_is_read():
-    found = parse_dcalc((CASES / "good.out").read_text(), "A", "Z", (0.001, 0.0234))
-    assert found[0.001]["fall"] == pytest.approx((0.061072e-9, 0.044943e-9))
-    assert found[0.001]["rise"] == pytest.approx((0.071288e-9, 0.061155e-9))
-    assert found[0.0234]["rise"] == pytest.approx((0.207153e-9, 0.227002e-9))
+    found = parse_dcalc((CASES / "good.out").read_text(), ARCS["TINV_X1 A"], (0.001, 0.0234))
+    assert found[0.001]["fall"] == pytest.approx((0.047752e-9, 0.030959e-9))
+    assert found[0.001]["rise"] == pytest.approx((0.053276e-9, 0.039598e-9))
+    assert found[0.0234]["rise"] == pytest.approx((0.190132e-9, 0.2034e-9))
+
+
+def test_report_dcalc_of_an_enable_arc_skips_the_disable_arcs():
+    found = parse_dcalc((CASES / "enable.out").read_text(), ARCS["TINV_X1 EN"], (0.001, 0.0234))
+    assert found[0.001]["rise"] == pytest.approx((0.084824e-9, 0.025388e-9))
+    assert found[0.001]["fall"] == pytest.approx((0.051861e-9, 0.024815e-9))
+    assert found[0.0234]["fall"] == pytest.approx((0.147689e-9, 0.137212e-9))
 
 
 @pytest.mark.parametrize("case, message", [
     ("no_slew.out", "load 0.001: no delay and slew of output rise"),
-    ("garbled_delay.out", r"load 0.001: Delay is '0\.0712O8', not a number"),
+    ("garbled_delay.out", r"load 0.001: Delay is '0\.0532O6', not a number"),
     ("missing_load.out", "reported no delay at load 0.0234"),
     ("other_arc.out", r"load 0.001: arc 'EN \^ -> Z v' is not A to Z"),
     ("warning.out", "OpenSTA complained: Warning"),
@@ -305,18 +374,17 @@ def test_report_dcalc_is_read():
 ])
 def test_garbled_report_dcalc_fails(case, message):
     with pytest.raises(StaError, match=message):
-        parse_dcalc((CASES / case).read_text(), "A", "Z", (0.001, 0.0234))
+        parse_dcalc((CASES / case).read_text(), ARCS["TINV_X1 A"], (0.001, 0.0234))
+
+
+def test_unknown_output_transition_fails():
+    with pytest.raises(StaError, match="load 0.001: unknown output transition in 'EN \\^ -> Z ZX'"):
+        parse_dcalc((CASES / "unknown_transition.out").read_text(), ARCS["TINV_X1 EN"], (0.001, 0.0234))
 
 
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(StaError, match="no .*nokit.lib"):
-        sta(tmp_path / "nokit.lib", "TINV_X1", tmp_path)
-
-
-def test_missing_netlist_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(sys.modules[__name__], "NETLISTS", tmp_path)
-    with pytest.raises(StaError, match="run signoff extract"):
-        netlist("TINV_X1")
+        sta(tmp_path / "nokit.lib", ARCS["TINV_X1 A"], tmp_path)
 
 
 @pytest.mark.parametrize("sense, edges", [("positive_unate", ("rise", "fall")), ("negative_unate", ("fall", "rise"))])

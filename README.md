@@ -21,7 +21,7 @@ built yet.
 ## Tools
 
 The project needs these tools on the path, as the `chip` machine provides them: `signoff` (the sign-off command),
-KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, ngspice, Icarus Verilog, OpenROAD, CMake and g++,
+KLayout with its Python module (`$PYTHON_EXE`), Magic, Netgen, ngspice, Icarus Verilog, OpenROAD, OpenSTA (`sta`), CMake and g++,
 the ihp-sg13g2 kit under `$PDK_ROOT`, and the OpenROAD flow scripts under `$FLOW_HOME`, whose ihp-sg13g2 platform
 gives the Metal2 tracks and the power grid that the cells are drawn for and routed with in the tests. `.ci/run` installs the Debian packages and the Python test packages and then runs
 `make test` and `make`.
@@ -54,22 +54,23 @@ ranges and what a refused variant holds are given in the document "PCell library
 
 | cell | function | sites | area (um2) | delay (ps) | worst leakage (pW) | kit cell | kit area (um2) | kit delay (ps) | kit worst leakage (pW) |
 |---|---|---|---|---|---|---|---|---|---|
-| TINV_X1 | Z = !A while EN is high, else high impedance | 7 | 12.70 | 246.4 | 166 | sg13g2_einvn_2 | 16.33 | 141.3 | 279 |
+| TINV_X1 | Z = !A while EN is high, else high impedance | 7 | 12.70 | 231.9 | 166 | sg13g2_einvn_2 | 16.33 | 141.3 | 279 |
 | MUX2_X1 | X = S ? A1 : A0 | 14 | 25.40 | 228.7 | 309 | sg13g2_mux2_1 | 18.14 | 234.2 | 274 |
 | DLAT_C2MOS_X1 | Q follows D while GATE is high, holds while it is low | 15 | 27.22 | 258.3 | 230 | sg13g2_dlhq_1 | 30.84 | 290.3 | 417 |
 | DFF_TGMS_X1 | Q takes D on the rising edge of CLK | 27 | 48.99 | 291.0 | 442 | sg13g2_dfrbp_1 | 52.62 | 313.0 | 652 |
-| EBUF_X8 | Z = A while EN is high, else high impedance (double height) | 22 | 79.83 | 143.8 | 1196 | sg13g2_ebufn_8 | 45.36 | 129.9 | 1154 |
+| EBUF_X8 | Z = A while EN is high, else high impedance (double height) | 22 | 79.83 | 122.9 | 1196 | sg13g2_ebufn_8 | 45.36 | 129.9 | 1154 |
 
 The sites and areas were printed by `tools/cell_report.py` and are reported in `doc/first_figures.rst` with that run,
 beside the share of the block router's Metal2 tracks that each cell leaves free.
 
 The delays and leakages are those of the typical corner (1.2 V, 25 C), printed by `tools/kit_compare.py` from
-`lib/bosk_typ_1p20V_25C.lib` of the commit whose message begins "Sequential characterisation" and from the kit's
-`sg13g2_stdcell_typ_1p20V_25C.lib`. The delay is the mean of the rise and fall delays from the data input (A or A0),
-or for the latch and the flip-flop from the rising edge of GATE or CLK, at an input transition of 0.0966 ns and a load
-of 0.039 pF, read linearly between table points where the kit's index differs. The worst leakage is the largest
-`leakage_power` state. The kit lists only enabled states for its tri-state cells, and ours adds each disabled state
-with Z held at either rail.
+`lib/bosk_typ_1p20V_25C.lib` of the commit whose message begins "char: Z tables of the three-state cells" and from the
+kit's `sg13g2_stdcell_typ_1p20V_25C.lib`. The delay is the mean of the rise and fall delays from the data input (A or
+A0), or for the latch and the flip-flop from the rising edge of GATE or CLK, at an input transition of 0.0966 ns and a
+total output net capacitance of 0.039 pF, read linearly between table points where the kit's index differs. The tables
+of a three-state output, ours and the kit's, are indexed on that total, which includes the output's own capacitance.
+The worst leakage is the largest `leakage_power` state. The kit lists only enabled states for its tri-state cells, and
+ours adds each disabled state with Z held at either rail.
 
 The minimum tD-Q of the latch and the flip-flop against their kit cells is judged by the tdq bench (document
 "Specification benches", section "tD-Q"). At tt, DLAT_C2MOS_X1 takes 97.6% of sg13g2_dlhq_1's and DFF_TGMS_X1
