@@ -76,7 +76,9 @@ separate copies of each cell and are judged separately.
 The deck ``benches/tdq/tdq.sp`` holds a rising-data and a falling-data copy of
 each of the four cells below, eight instances in one transient. Every Q is
 loaded with 23.4 fF, and every source is a straight ramp of 31 ps from rail to
-rail, which is 18.6 ps from 20% to 80%.
+rail, which is 18.6 ps from 20% to 80%. Sign-off simulates all four cells on
+netlists extracted from their layouts, the kit cells from the kit's GDS. The
+kit's SPICE netlist has no layout parasitics and is not the reference.
 
 .. list-table:: Cells of the tdq bench
    :header-rows: 1

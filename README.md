@@ -72,10 +72,11 @@ of a three-state output, ours and the kit's, are indexed on that total, which in
 The worst leakage is the largest `leakage_power` state. The kit lists only enabled states for its tri-state cells, and
 ours adds each disabled state with Z held at either rail.
 
-The minimum tD-Q of the latch and the flip-flop against their kit cells is judged by the tdq bench (document
-"Specification benches", section "tD-Q"). At tt, DLAT_C2MOS_X1 takes 97.6% of sg13g2_dlhq_1's and DFF_TGMS_X1
-80.8% of sg13g2_dfrbp_1's, each on its slower data edge, in the run of `make views` at the commit whose message
-begins "tdq bench: offset sweep". The sweep of that run is committed as `lib/tdq_typ_1p20V_25C.csv`.
+The minimum tD-Q of the latch and the flip-flop against their kit cells is judged by the tdq bench on netlists
+extracted from the layouts of both cells (document "Specification benches", section "tD-Q"). At tt, DLAT_C2MOS_X1
+takes 97.6% of sg13g2_dlhq_1's and DFF_TGMS_X1 80.8% of sg13g2_dfrbp_1's, each on its slower data edge, in the run of
+`make views` at the commit whose message begins "tdq bench: offset sweep". The sweep of that run is committed as
+`lib/tdq_typ_1p20V_25C.csv`.
 
 ## Layout of the repository
 
