@@ -99,9 +99,9 @@ def sta_script(liberty, arc, loads):
     arc's other inputs are set by case analysis, and an enable arc's are left free, since its tables hold no
     condition."""
     inputs = [arc.related, *arc.levels["rise"]]
-    ports = ", ".join([*inputs, arc.output])
+    names = ", ".join([*inputs, arc.output])
     connections = ", ".join(f".{pin}({pin})" for pin in [*inputs, arc.output])
-    verilog = "\n".join([f"module top ({ports});", f"  input {', '.join(inputs)};", f"  output {arc.output};",
+    verilog = "\n".join([f"module top ({names});", f"  input {', '.join(inputs)};", f"  output {arc.output};",
                          f"  {arc.cell} u ({connections});", "endmodule", ""])
     tcl = [f"read_liberty {liberty}", "read_verilog top.v", "link_design top"]
     if arc.kind == "data":
@@ -197,8 +197,8 @@ def sta(liberty, arc, folder, loads=LOADS_PF):
 # ngspice
 
 def copies_of(arc, loads):
-    """Each copy of the cell: (name, load, the other inputs' levels, [(input edge, output edge)], the output's
-    rail before its first edge and after each edge)."""
+    """Each copy of the cell: (name, load, the other inputs' levels, [(input edge, output edge)], and the output's
+    edges in time order, whose rails it must reach by the end of each edge's window)."""
     out = []
     for k, load in enumerate(loads):
         if arc.kind == "data":
