@@ -61,14 +61,15 @@ RAMP_SHARE = 0.6
 TOLERANCE = 0.05
 FLOOR_S = 2e-12
 
-# Each edge is given 1 ns and 40 kOhm times the largest load to settle, as char gives it, and the deck checks that
-# every output has settled.
+# Each edge is given 1 ns and five of the largest transitions that OpenSTA reports to settle, about 3.3 of which take
+# an RC edge to 1% of the supply. The deck checks that every output has settled, so a Liberty whose transitions are
+# too short fails here rather than cutting an edge.
 SETTLE_S = 1e-9
-SETTLE_OHM = 40e3
+SETTLE_TRANSITIONS = 5
 START_S = 0.2e-9
 STEP_S = 5e-12
 
-# Guards against a hung tool. The slowest deck, EBUF_X8 at ss, takes under a minute, so these limit no measurement.
+# Guards against a hung tool. The slowest deck takes under half a minute, so these limit no measurement.
 STA_SECONDS = 60
 NGSPICE_SECONDS = 600
 
@@ -210,14 +211,18 @@ def copies_of(arc, loads):
     return out
 
 
-def spice_deck(arc, at, loads):
+def settle_of(timing):
+    """The settling time of each edge from OpenSTA's figures."""
+    return SETTLE_S + SETTLE_TRANSITIONS * max(slew for edges in timing.values() for _, slew in edges.values())
+
+
+def spice_deck(arc, at, loads, settle):
     """One copy of the cell for each external load and, for an enable arc, each output edge, all driven by one
     input. A data arc's input rises at t1 and falls at t2, and an enable arc's rises at t1 while a switch that
     holds the output at its starting rail opens. Each copy prints the delay and 20% to 80% transition of its
     output edges and its output's level at the end of each edge's window, which must have settled."""
     vdd = at["vdd"]
     ramp = SLEW_NS * 1e-9 / RAMP_SHARE
-    settle = SETTLE_S + SETTLE_OHM * max(loads) * 1e-12
     t1 = START_S
     t2 = t1 + ramp + settle
     stop = t2 + ramp + settle if arc.kind == "data" else t2
@@ -256,10 +261,10 @@ def spice_deck(arc, at, loads):
     return text, names
 
 
-def simulated(arc, corner_name, folder, loads=LOADS_PF):
+def simulated(arc, corner_name, folder, settle, loads=LOADS_PF):
     """{load: {"rise": (delay, slew), "fall": (delay, slew)}} in seconds from ngspice."""
     at = corner(corner_name)
-    text, names = spice_deck(arc, at, loads)
+    text, names = spice_deck(arc, at, loads, settle)
     values = printed(run(folder, text, NGSPICE_SECONDS), names)
     out = {load: {} for load in loads}
     for name, load, levels, edges, rails in copies_of(arc, loads):
@@ -306,8 +311,8 @@ def compared(tmp_path_factory):
     def figures(name, corner_name):
         if (name, corner_name) not in done:
             folder = tmp_path_factory.mktemp(f"{name.replace(' ', '_')}_{corner_name}")
-            done[(name, corner_name)] = (sta(LIBERTY[corner_name], ARCS[name], folder / "sta"),
-                                         simulated(ARCS[name], corner_name, folder / "spice"))
+            timing = sta(LIBERTY[corner_name], ARCS[name], folder / "sta")
+            done[(name, corner_name)] = (timing, simulated(ARCS[name], corner_name, folder / "spice", settle_of(timing)))
         return done[(name, corner_name)]
 
     return figures
@@ -385,6 +390,13 @@ def test_unknown_output_transition_fails():
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(StaError, match="no .*nokit.lib"):
         sta(tmp_path / "nokit.lib", ARCS["TINV_X1 A"], tmp_path)
+
+
+def test_settling_time_takes_the_largest_transition():
+    timing = {0.001: {"rise": (1e-10, 3e-10), "fall": (1e-10, 2e-10)}, 0.3: {"rise": (1e-9, 1e-9), "fall": (1e-9, 4e-9)}}
+    assert settle_of(timing) == pytest.approx(SETTLE_S + SETTLE_TRANSITIONS * 4e-9)
+    timing[0.3]["fall"] = (1e-9, 5e-10)
+    assert settle_of(timing) == pytest.approx(SETTLE_S + SETTLE_TRANSITIONS * 1e-9)
 
 
 @pytest.mark.parametrize("sense, edges", [("positive_unate", ("rise", "fall")), ("negative_unate", ("fall", "rise"))])
