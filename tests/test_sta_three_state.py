@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from functools import cache
 
@@ -17,6 +16,7 @@ from conftest import ROOT
 
 sys.path.insert(0, str(ROOT))
 
+from char.__main__ import corner_of  # noqa: E402
 from test_char_crosscheck import CrossError, netlist, ports, printed, run  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "bosk.limits.toml"
@@ -78,14 +78,9 @@ class StaError(CrossError):
     pass
 
 
-# corners
-
 @cache
 def corner(name):
-    found = [c for c in tomllib.loads(LIMITS.read_text()).get("corner", []) if c.get("name") == name]
-    if len(found) != 1:
-        raise StaError(f"{LIMITS} holds {len(found)} corners named {name}")
-    return {"process": found[0]["process"], "vdd": float(found[0]["vdd"]), "temp": float(found[0]["temp"])}
+    return corner_of(LIMITS, name)
 
 
 def output_edges(sense):
@@ -221,7 +216,7 @@ def spice_deck(arc, at, loads, settle):
     input. A data arc's input rises at t1 and falls at t2, and an enable arc's rises at t1 while a switch that
     holds the output at its starting rail opens. Each copy prints the delay and 20% to 80% transition of its
     output edges and its output's level at the end of each edge's window, which must have settled."""
-    vdd = at["vdd"]
+    vdd = at.vdd
     ramp = SLEW_NS * 1e-9 / RAMP_SHARE
     t1 = START_S
     t2 = t1 + ramp + settle
@@ -255,8 +250,8 @@ def spice_deck(arc, at, loads, settle):
             control.append(f"meas tran level{count}_{name} find v(out_{name}) at={end - 1e-12:.6g}")
             names.append(f"level{count}_{name}")
     control.append("echo xcheck " + " ".join(f"{name}=$&{name}" for name in names))
-    text = "\n".join([f"* {arc.name} to {arc.output} at external loads, {at['process']}",
-                      f".lib cornerMOSlv.lib mos_{at['process']}", f".temp {at['temp']:g}", f".include {netlist(arc.cell)}",
+    text = "\n".join([f"* {arc.name} to {arc.output} at external loads, {at.process}",
+                      f".lib cornerMOSlv.lib mos_{at.process}", f".temp {at.temp:g}", f".include {netlist(arc.cell)}",
                       *body, ".control", "set num_threads=1", *control, "quit", ".endc", ".end", ""])
     return text, names
 
@@ -270,8 +265,8 @@ def simulated(arc, corner_name, folder, settle, loads=LOADS_PF):
     for name, load, levels, edges, rails in copies_of(arc, loads):
         for count, edge in enumerate(rails):
             level = values[f"level{count}_{name}"]
-            rail = at["vdd"] if edge == "rise" else 0.0
-            if abs(level - rail) > 0.01 * at["vdd"]:
+            rail = at.vdd if edge == "rise" else 0.0
+            if abs(level - rail) > 0.01 * at.vdd:
                 raise StaError(f"{arc.name} at {load} pF: the output is at {level:.4g} V after its {edge}, not settled")
         for into, out_edge in edges:
             out[load][out_edge] = (values[f"d{out_edge}_{name}"], values[f"s{out_edge}_{name}"])
